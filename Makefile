@@ -1,0 +1,28 @@
+PYTHON ?= python3
+BUILD := build
+VIEWS := views
+
+.PHONY: all test unit signoff views clean
+
+all:
+	$(PYTHON) -m pulden build --out $(BUILD)
+
+# Both parts always run, and either failing fails the target.
+test: all
+	@echo "OPEN ITEMS (signoff/pending)"; grep -v '^$$' signoff/pending
+	@status=0; \
+	$(PYTHON) -m unittest discover -s tests -t . -v || status=1; \
+	signoff run signoff/vtc.toml || status=1; \
+	exit $$status
+
+unit: all
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff: all
+	signoff run signoff/vtc.toml
+
+views: all
+	cp $(BUILD)/vtc_isrc/vtc_isrc.spice $(BUILD)/vtc_isrc/vtc_isrc.lef $(VIEWS)/
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,81 @@
+from dataclasses import dataclass, field
+
+GRID = 0.005
+
+DRAWN = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+}
+PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+
+# via_stack cut plus enclosure, as the kit's via PCell draws one cut
+VIA_PAD = {"Metal1": (0.29, 0.21), "Metal2": (0.29, 0.20), "Metal3": (0.29, 0.20)}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass
+class Placement:
+    cell: str
+    pcells: list = field(default_factory=list)
+    rects: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def pcell(self, name, device_or_pcell, params, x, y, rotation=0, mirror=False):
+        self.pcells.append({
+            "name": name,
+            "pcell": device_or_pcell,
+            "params": params,
+            "x": snap(x),
+            "y": snap(y),
+            "rotation": rotation,
+            "mirror": mirror,
+        })
+
+    def rect(self, layer, x1, y1, x2, y2):
+        if layer not in DRAWN:
+            raise ValueError(f"unknown layer {layer}")
+        box = [snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))]
+        if box[0] == box[2] or box[1] == box[3]:
+            raise ValueError(f"empty {layer} rectangle {box}")
+        self.rects.append({"layer": layer, "box": box})
+
+    def via(self, bottom, top, x, y, columns=1, rows=1):
+        self.vias.append({
+            "bottom": bottom, "top": top, "x": snap(x), "y": snap(y),
+            "columns": columns, "rows": rows,
+        })
+
+    def label(self, layer, text, x, y, size=0.2):
+        if layer not in PIN_LAYERS:
+            raise ValueError(f"labels go on metal, not {layer}")
+        half = size / 2
+        self.labels.append({
+            "layer": layer, "text": text, "x": snap(x), "y": snap(y),
+            "box": [snap(x - half), snap(y - half), snap(x + half), snap(y + half)],
+        })
+
+    def shift(self, dx, dy):
+        for item in self.pcells + self.vias + self.labels:
+            item["x"] = snap(item["x"] + dx)
+            item["y"] = snap(item["y"] + dy)
+        for item in self.rects + self.labels:
+            x1, y1, x2, y2 = item["box"]
+            item["box"] = [snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)]
+
+    def to_dict(self):
+        return {
+            "cell": self.cell,
+            "pcells": self.pcells,
+            "rects": self.rects,
+            "vias": self.vias,
+            "labels": self.labels,
+        }

@@ -1,0 +1,43 @@
+import json
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+SCRIPT = Path(__file__).with_name("klayout_gds.py")
+
+
+class LayoutToolError(RuntimeError):
+    pass
+
+
+def kit_klayout_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutToolError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not folder.is_dir():
+        raise LayoutToolError(f"no kit klayout folder at {folder}")
+    return folder
+
+
+def write_gds(placement, path, timeout=600):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_folder()))
+
+    with tempfile.TemporaryDirectory(dir=path.parent, prefix=f".{path.stem}.") as work:
+        spec = Path(work) / "placement.json"
+        spec.write_text(json.dumps(placement.to_dict(), indent=1))
+        partial = Path(work) / path.name
+        command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"placement={spec}", "-rd", f"gds={partial}"]
+        try:
+            result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=timeout)
+        except FileNotFoundError as error:
+            raise LayoutToolError(f"cannot run klayout: {error}") from error
+        except subprocess.TimeoutExpired as error:
+            raise LayoutToolError(f"klayout took more than {timeout} s") from error
+        if result.returncode != 0 or not partial.is_file():
+            message = (result.stderr.strip() or result.stdout.strip() or "no message")
+            raise LayoutToolError(f"klayout failed with exit code {result.returncode}: {message}")
+        os.replace(partial, path)
