@@ -17,10 +17,11 @@ run yet, so no figure comes from a simulation.
 Status
 ------
 
-Only the current-source pair cell ``vtc_isrc`` is being built now. It holds the
+Only the current-source pair cell ``vtc_isrc`` is built so far. It holds the
 reference and ramp PMOS with rppd degeneration, placed as common-centroid ABBA
-with dummies inside an ntap guard ring, and it is built with its netlist, layout
-and LEF and signed off for DRC, LVS, extraction and LEF.
+with dummies inside an ntap guard ring, with its netlist, layout and LEF. Its
+DRC, LVS, extraction and LEF checks pass in ``signoff run signoff/vtc.toml``,
+whose verdict stays SIGNOFF OPEN while the rest of the block is open.
 
 The benches, the noise overlay, the startup bench, the logic, the comparator,
 the divider and the amplifier do not exist yet. Every test below that needs
@@ -228,10 +229,12 @@ First review
    * - Covered by
      - The area row.
    * - Status
-     - ``vtc_isrc``, which is being built now, reports its own rppd area. The
+     - ``vtc_isrc`` reports its rppd area in ``build/vtc_isrc/sizing.json``:
+       4,965 um2 for both units with their end dummies at Cs = 0.55 pF
+       (``python3 -m pulden build``). The whole cell, ring included, measures
+       6,570 um2 in the lvs check of ``signoff run signoff/vtc.toml``. The
        area row is judged only on the whole block, so it stays open in
-       ``signoff/pending`` until the block is assembled. No area of the cell
-       is quoted here because none has been measured yet.
+       ``signoff/pending`` until the block is assembled.
 
 9. A missed design target aborts the quarter-capacitor fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -373,3 +376,61 @@ Case 3. startup_prediction compares the earliest valid START with a 0.1% settlin
    * - Status
      - Not built yet, open in ``signoff/pending``. The startup bench, the
        divider and the amplifier do not exist.
+
+Changes made while building
+---------------------------
+
+These choices of the current-source pair are not spelled out in the plan, so
+they get the same treatment as a finding.
+
+10. Resistors inside the N-well
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 18 82
+
+   * - Failing case
+     - With the rppd units on the substrate, the cell needs a VSS port and a
+       substrate tie that its port list (VDD, PB, SREF, DREF, DRAMP) does not
+       have, and substrate noise couples into the body of the degeneration
+       resistors.
+   * - Severity
+     - Medium
+   * - Fix
+     - The rppd sections and their dummies sit in the same N-well as the PMOS
+       row, inside the ntap ring, so their body terminal is VDD. The body
+       capacitance of a unit now loads the reference node towards VDD. The
+       kit's DRC deck passes with this arrangement.
+   * - Covered by
+     - drc and lvs of ``vtc_isrc`` in ``signoff run signoff/vtc.toml`` (body
+       terminal on VDD). The effect of the body capacitance on settling is
+       judged by ``benches/startup.sp``.
+   * - Status
+     - drc and lvs pass. The startup bench is not built yet, open in
+       ``signoff/pending``.
+
+11. Resistor sections and their spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 18 82
+
+   * - Failing case
+     - One serpentine rppd per unit cannot be interleaved with the other unit.
+       Sections placed at the serpentine's own 0.18 um poly space violate the
+       kit's SalBlock, pSD and EXTBlock spacing rules (Sal.b, Sal.d, Sal.e,
+       pSD.b, EXTB.b) where two PCells meet.
+   * - Severity
+     - Medium
+   * - Fix
+     - Each unit is four equal sections of eight 96 um segments in series,
+       placed ABBAABBA with a single-segment dummy at each end, 0.85 um of
+       poly space between PCells. Every section sees the same neighbours, so
+       the wider gap does not disturb the common centroid.
+   * - Covered by
+     - drc of ``vtc_isrc``, and ``tests/test_isrc.py`` (order and centroid
+       of the rows, unit resistance from ngspice ``.op`` against the hand value
+       within 2%).
+   * - Status
+     - Both pass.
+
