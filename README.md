@@ -38,8 +38,9 @@ off. `SIGNOFF OPEN` means that everything that fails stands on its own row of
 `signoff/pending`, which `make test` prints first.
 
 The tools come from the machine: Python 3.11, KLayout, ngspice, Magic and
-netgen, and the kit in `$PDK_ROOT/ihp-sg13g2`. `pip install -e ".[test]"`
-installs the package and the KLayout module that the tests use.
+netgen, and the kit in `$PDK_ROOT/ihp-sg13g2`. The package runs from the
+checkout, or installs with `pip install -e ".[test]"`, which also brings the
+KLayout module that the tests use.
 
 ## Layout of the repository
 
