@@ -154,5 +154,49 @@ class CommandTest(unittest.TestCase):
         self.assertIn("cs = -1e-12", errors.getvalue())
 
 
+
+class BuiltLayoutTest(unittest.TestCase):
+    """The GDS that make wrote, read back with the KLayout module."""
+
+    def setUp(self):
+        import klayout.db as db
+
+        path = Path(__file__).resolve().parents[1] / "build" / "vtc_isrc" / "vtc_isrc.gds"
+        self.assertTrue(path.is_file(), f"{path} not built")
+        self.db = db
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.top = self.layout.cell("vtc_isrc")
+        self.assertIsNotNone(self.top)
+
+    def instance_boxes(self, prefix):
+        return [instance.dbbox() for instance in self.top.each_inst()
+                if instance.cell.name.startswith(prefix)]
+
+    def test_rppd_area_matches_sizing(self):
+        boxes = self.instance_boxes("rppd")
+        self.assertEqual(len(boxes), 10)
+        union = boxes[0]
+        for box in boxes[1:]:
+            union += box
+        self.assertLess(abs(union.area() / size_isrc().rppd_area_um2 - 1), 0.01)
+
+    def test_ring_is_one_closed_loop(self):
+        region = self.db.Region()
+        active = self.layout.layer(1, 0)
+        for instance in self.top.each_inst():
+            if instance.cell.name.startswith("ntap1"):
+                region.insert(self.db.Region(instance.cell.begin_shapes_rec(active)).transformed(instance.cplx_trans))
+        region.merge()
+        self.assertEqual(region.count(), 1)
+        ring = next(iter(region.each()))
+        self.assertEqual(ring.holes(), 1)
+        inside = ring.bbox().enlarged(-1000, -1000)
+        for prefix in ("pmos", "rppd"):
+            for instance in self.top.each_inst():
+                if instance.cell.name.startswith(prefix):
+                    self.assertTrue(inside.contains(instance.bbox().p1) and inside.contains(instance.bbox().p2))
+
+
 if __name__ == "__main__":
     unittest.main()
