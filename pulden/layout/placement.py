@@ -11,7 +11,7 @@ DRAWN = {
     "Metal3": (30, 0),
     "NWell": (31, 0),
 }
-PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 
 # via_stack cut plus enclosure, as the kit's via PCell draws one cut
 VIA_PAD = {"Metal1": (0.29, 0.21), "Metal2": (0.29, 0.20), "Metal3": (0.29, 0.20)}
@@ -74,6 +74,8 @@ class Placement:
     def to_dict(self):
         return {
             "cell": self.cell,
+            "layers": DRAWN,
+            "pin_layers": PIN_LAYERS,
             "pcells": self.pcells,
             "rects": self.rects,
             "vias": self.vias,

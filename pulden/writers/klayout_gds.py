@@ -3,17 +3,6 @@ import sys
 
 import pya
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
-
 
 def fail(message):
     sys.stderr.write(f"klayout_gds: {message}\n")
@@ -56,16 +45,16 @@ def build(spec, gds_path):
 
     # WIRES
     for item in spec["rects"]:
-        if item["layer"] not in LAYERS:
+        if item["layer"] not in spec["layers"]:
             fail(f"unknown layer {item['layer']}")
-        index = layout.layer(*LAYERS[item["layer"]])
+        index = layout.layer(*spec["layers"][item["layer"]])
         top.shapes(index).insert(pya.DBox(*item["box"]))
 
     # LABELS
     for item in spec["labels"]:
-        if item["layer"] not in PIN:
+        if item["layer"] not in spec["pin_layers"]:
             fail(f"no pin layer for {item['layer']}")
-        index = layout.layer(*PIN[item["layer"]])
+        index = layout.layer(*spec["pin_layers"][item["layer"]])
         top.shapes(index).insert(pya.DBox(*item["box"]))
         top.shapes(index).insert(pya.DText(item["text"], pya.DTrans(item["x"], item["y"])))
 
