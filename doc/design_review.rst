@@ -423,8 +423,8 @@ they get the same treatment as a finding.
    * - Severity
      - Medium
    * - Fix
-     - Each unit is four equal sections of eight 96 um segments in series,
-       placed ABBAABBA with a single-segment dummy at each end, 0.85 um of
+     - Each unit is four equal sections in series (eight 96 um segments
+       each at Cs = 0.55 pF, from ``python3 -m pulden build``), placed ABBAABBA with a single-segment dummy at each end, 0.85 um of
        poly space between PCells. Every section sees the same neighbours, so
        the wider gap does not disturb the common centroid.
    * - Covered by

@@ -14,8 +14,9 @@ power-down and give a valid edge within 2 us.
 Built so far is the current-source pair `vtc_isrc`: the reference and ramp PMOS
 as A B B A in one row with a dummy at each end, their rppd degeneration units as
 four interleaved sections each with dummy end segments, all in one N-well inside
-an ntap guard ring. At the nominal Cs = 0.55 pF and a 0.72 us ramp it carries
-0.38 uA per branch through 1.57 Mohm units.
+an ntap guard ring. At the nominal Cs = 0.55 pF and a 0.72 us ramp,
+`python3 -m pulden build` sizes it for 0.38 uA per branch through 1.57 Mohm
+units.
 
 | Port | Description |
 |---|---|
