@@ -23,6 +23,7 @@ signoff: all
 
 views: all
 	cp $(BUILD)/vtc_isrc/vtc_isrc.spice $(BUILD)/vtc_isrc/vtc_isrc.lef $(VIEWS)/
+	cp $(BUILD)/vtc_core/vtc_core.spice $(BUILD)/vtc_core/vtc_core.lef $(VIEWS)/
 
 clean:
 	rm -rf $(BUILD)

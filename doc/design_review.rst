@@ -1,436 +1,283 @@
 VTC design review
 =================
 
-The VTC is designed to the plan (Pulden architecture). Two rounds of review
-examined that plan before any part beyond the current-source pair was built.
-The first round worked ordinary conversions, limits, mode changes and budgets
-through the plan, gave nine findings and changed the plan for each. The second
-round was filed as a list of three cases with nothing simulated, with the note
-that the design may have moved on and a case may be wrong. The arithmetic of
-each case was recomputed against the plan as written, every case held, and all
-three are entered below.
+The VTC samples VIN on the MIM capacitor Cs, stacks Cs on the single-transistor
+OTA MN1 and discharges it with a degenerated PMOS current, so the time from
+START to OUT is proportional to VIN. Three rounds of review of the plan (Pulden
+architecture) gave the 18 findings of Design review of the VTC plan, and the
+plan was changed for each. Built so far are the current-source pair
+``vtc_isrc``, the device tables, the noise arithmetic, ``size_vtc`` and the core
+``vtc_core`` with its ``core_ramp`` bench. Every other cover is not built yet
+and stands open in the pending list of the sign-off.
 
-Every figure here is taken from the review's arithmetic or from the plan. The
-rows marked "Check" give what was recomputed for the second round. No bench has
-run yet, so no figure comes from a simulation.
-
-Status
-------
-
-Only the current-source pair cell ``vtc_isrc`` is built so far. It holds the
-reference and ramp PMOS with rppd degeneration, placed as common-centroid ABBA
-with dummies inside an ntap guard ring, with its netlist, layout and LEF. Its
-DRC, LVS, extraction and LEF checks pass in ``signoff run signoff/vtc.toml``,
-whose verdict stays SIGNOFF OPEN while the rest of the block is open.
-
-The benches, the noise overlay, the startup bench, the logic, the comparator,
-the divider and the amplifier do not exist yet. Every test below that needs
-them is not built yet and stands open in the pending list of the sign-off
-(``signoff/pending``), under a ``vtc:`` key for benches and rows and under a
-``fault:`` key for faults.
-
-First review
-------------
-
-1. Divider cannot settle in the start-up budget
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Findings
+--------
 
 .. list-table::
-   :widths: 18 82
+   :header-rows: 1
+   :widths: 14 26 8 28 24
 
-   * - Failing case
-     - At Cs = 0.5 pF one rppd unit is 1.73 Mohm with about 0.32 pF of body
-       capacitance. A VDD/2 divider of two full units has a time constant of
-       0.27 to 0.31 us and needs 1.7 to 2.2 us to reach 0.1%. At START
-       (0.70 us) the current is 6 to 11% low, the first conversion is invalid,
-       and the first valid edge comes near 3.3 us against the 2.0 us startup
-       row.
-   * - Severity
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1\. Divider cannot settle in the start-up budget
+     - A VDD/2 divider of two full rppd units at Cs = 0.5 pF has a time
+       constant of 0.27 to 0.31 us. At START (0.70 us) the current is 6 to 11%
+       low, and the first valid edge comes near 3.3 us against the 2.0 us row.
      - High
-   * - Fix
-     - The divider is two short matched legs of about R/8 that draw about 4 uA
-       and settle in a few nanoseconds. The gate line has no decoupling with a
-       time constant above 80 ns. The divider RC and the gate-line slew are part
-       of the start-up budget and of the prediction (the plan, sections Ramp
-       current and reference, and Enable and start-up).
-   * - Covered by
-     - ``benches/startup.sp`` (startup row) and startup_prediction at six
-       corners. ``benches/supply.sp`` judges the 4 uA that the short legs add.
-   * - Status
-     - Not built yet, open in ``signoff/pending``.
-
-2. One noise overlay for six corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - Densities fitted once at 85 C overstate the variance 1.31 times at the
-       0 C corners, and the switch resistance varies by up to 25% between
-       corners. noise_hold then fails at 0 C with no fault planted, and the
-       noise row is judged too kindly at ss 85 C.
-   * - Severity
+     - The divider is made of short matched rppd legs of about R/8 (three
+       since finding 15), which draw about 3 uA and settle in a few
+       nanoseconds. The gate line has no decoupling above 80 ns, and the
+       divider RC and the gate-line slew enter the settling prediction.
+     - Not built yet, open in the pending list (``vtc_ref``, the startup
+       bench with its startup and startup_prediction rows, and the supply
+       bench).
+   * - 2\. One noise overlay for six corners
+     - Densities fitted once at 85 C overstate the variance 1.31 times at 0 C,
+       and the switch resistance differs by up to 25% between corners.
+       noise_hold then fails at 0 C with no fault, and the noise row is judged
+       too kindly at ss 85 C.
      - High
-   * - Fix
-     - noise and noise_hold are command benches. At each corner they run
-       ``.noise`` on the extracted netlist, write that corner's overlay and then
-       run the transients (the plan, section Noise in transient simulation).
-   * - Covered by
-     - The noise_hold command bench at six corners, and a unit test in
-       ``tests/`` that two corners give different overlays.
-   * - Status
-     - Not built yet, open in ``signoff/pending``.
-
-3. Comparator balanced before START
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - With the comparator on the drain and gate of MN1, the diode switch
-       shorts its inputs until START. A 50 mV input crosses 58 ns after START at
-       ff 0 C. A comparator that spends its 50 ns delay budget in one pole
-       reports that crossing 12 to 18 ns (11 to 16 LSB) early, and endpoint INL
-       reaches 4.5 to 9.6 LSB. In the noise bench a balanced, noisy comparator
-       can fire before the ramp.
-   * - Severity
+     - noise and noise_hold are command benches that run ``.noise`` on the
+       extracted netlist at each corner and write that corner's overlay
+       before the transients.
+     - Not built yet, open in the pending list (noise_hold at six corners and
+       a unit test that two corners give different overlays).
+   * - 3\. Comparator balanced before START
+     - With the comparator on MN1's drain and gate, the diode switch shorts
+       its inputs until START, and a one-pole comparator reports a 50 mV
+       crossing 12 to 18 ns early at ff 0 C. Endpoint INL reaches 4.5 to
+       9.6 LSB, and a noisy comparator can fire before the ramp.
      - High
-   * - Fix
-     - The comparator compares the Cs top plate with the gate node and holds
-       +Vin of overdrive from the level shift on. OUT is armed by START. The
-       slowest time constant of the comparator is 10 ns or less at ff 0 C.
-       Case 1 below adds the rule that removes the arming again.
-   * - Covered by
-     - ``benches/transfer.sp`` (inl row) with its edge check at 0 V and 5 mV.
-   * - Status
-     - Not built yet, open in ``signoff/pending``.
-
-4. CI time with noise faults
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - The quarter-capacitor and factor-of-two faults each run the noise bench
-       again, and that bench holds over 70% of the bench time. With 200
-       realisations at six corners and at least 1,600 time points each, the
-       three noise passes add at least 35 minutes to the planned 10, and the
-       run goes past 60 minutes.
-   * - Severity
+     - The comparator holds +Vin of overdrive from START, with its inputs
+       placed as in finding 14, and OUT is armed by START. Its slowest time
+       constant is 10 ns or less at ff 0 C.
+     - Not built yet, open in the pending list (inl row of the transfer bench
+       with its edge check at 0 V and 5 mV). core_inl judges the capacitor
+       voltage alone and does not cover the comparator.
+   * - 4\. CI time with noise faults
+     - The quarter_cs and noise_factor_two faults each run the noise bench
+       again, and that bench holds over 70% of the bench time. Three noise
+       passes at 200 realisations and six corners add at least 35 minutes, and
+       the run passes 60 minutes.
      - High
-   * - Fix
      - The time of one overlay conversion is measured on the first extracted
        netlist, and the realisations of a corner run back to back in one
-       transient. The count (200, or 100 at 7% standard error) and the CI split
-       are set from that time, so that three noise passes and one
-       re-extraction fit in 45 minutes on 2 cores.
-   * - Covered by
-     - The recorded run time of the CI script (``.ci/run``) on a 2-core
-       machine, taken once the noise bench exists.
-   * - Status
-     - Not built yet, open in ``signoff/pending``. No time can be recorded
-       before the noise bench runs.
-
-5. Edge-noise arithmetic
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - Cs was sized for 200 uV with 130 uV left to the comparator, but
-       sqrt(200^2 + 130^2) = 238.5 uV is above the plan's own 230 uV target.
-       At ff 85 C the best-case MIM is 10% low, which raises sigma to 211 uV
-       and edge noise to 248 uV, only 12% inside the row and within three
-       standard errors of it.
-   * - Severity
+       transient. The count (200, or 100 at 7% standard error) and the CI
+       split are set so that three noise passes and one re-extraction fit in
+       45 minutes on 2 cores.
+     - Not built yet, open in the pending list. The run time of the CI script
+       on a 2-core machine can only be recorded once the noise bench runs.
+   * - 5\. Edge-noise arithmetic
+     - Cs was sized for 200 uV with 130 uV left to the comparator, and
+       sqrt(200^2 + 130^2) = 238.5 uV is above the plan's 230 uV target. With
+       the MIM 10% low at ff 85 C the edge noise reaches 248 uV, within three
+       standard errors of the row.
      - Medium
-   * - Fix
-     - Cs is sized for 190 uV at the worst corner (ff 85 C, MIM 10% low). The
-       comparator share is 125 uV and the edge target is 227 uV.
-   * - Covered by
-     - The noise command bench (noise and edge_noise rows) at six corners, and
-       a unit test in ``tests/`` that checks the sizing arithmetic against a
-       worked example. The edge_noise row holds the comparator share only once
-       case 2 is fixed.
-   * - Status
-     - Not built yet, open in ``signoff/pending``.
-
-6. Noise prediction against unmodelled noise
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - The prediction used the white density alone, while the overlay also
+     - Cs is sized for 190 uV at ff 85 C with the MIM 10% low. The comparator
+       share is 125 uV and the edge target is 227 uV.
+     - ``tests/test_vtc_size.py`` checks this sizing arithmetic, and
+       ``tests/test_noise.py`` the kT/C, LSB/sqrt(12) and bound figures. The
+       noise and edge_noise rows are not built yet, open in the pending list.
+   * - 6\. Noise prediction against unmodelled noise
+     - The prediction used the white density alone while the overlay also
        injects 1/f noise. With the slope variance 40% above the prediction,
-       the noise_prediction row fails in about 10% of CI runs with no fault,
-       and the factor-of-two fault escapes in 18%.
-   * - Severity
+       noise_prediction fails in about 10% of CI runs with no fault, and the
+       noise_factor_two fault escapes in 18%.
      - Medium
-   * - Fix
      - The prediction integrates the white and 1/f densities that the overlay
-       injects at that corner. The thesis bound serves the sizing only. The
-       slope term is the spread of the change from START to the end of the
-       slope, and the fault patch doubles the variance of that term.
-   * - Covered by
-     - noise_prediction from the noise command bench at six corners, the
-       factor-of-two ``[[fault]]`` entry of the sign-off configuration, and a
-       unit test in ``tests/`` that 41% exceeds 25% plus three standard
-       errors.
-   * - Status
-     - Not built yet, open in ``signoff/pending``.
-
-7. Start-up prediction blind to the settling model
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
+       injects at that corner, and the thesis bound serves the sizing only.
+       The slope term is the spread of the change from START to the end of
+       the slope, and the fault doubles its variance.
+     - Not built yet, open in the pending list (noise_prediction at six
+       corners, the noise_factor_two fault and a unit test that 41% exceeds
+       25% plus three standard errors).
+   * - 7\. Start-up prediction blind to the settling model
      - With START fixed at 0.70 us, prediction and simulation both come to
        START plus ramp plus comparator delay whenever the first conversion is
-       valid. A settling model that is off by a factor of two then shows 0%
-       error.
-   * - Severity
+       valid. A settling model off by a factor of two then shows 0% error.
      - Medium
-   * - Fix
-     - The plan let the startup bench search for the earliest START with a
-       valid first conversion and compared that time with Pulden's settling
-       time. Case 3 shows that this time is not a settling time, and its fix
-       replaces the comparison. The search stays as a separate printed figure.
-   * - Covered by
-     - settling_us of ``benches/startup.sp`` and startup_prediction at six
-       corners, as changed by case 3.
-   * - Status
-     - Not built yet, open in ``signoff/pending``.
-
-8. Resistor area
-~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
+     - The plan then compared the earliest valid START with the predicted
+       settling time, and finding 12 replaced that comparison. The earliest
+       valid START stays as a printed figure.
+     - Not built yet, open in the pending list (startup_prediction at six
+       corners, as changed by finding 12).
+   * - 8\. Resistor area
      - At Cs = 0.5 pF four full rppd units (reference, ramp and two divider
-       legs) take about 9,000 um2, or 11,300 um2 with end dummies, against an
-       8,000 um2 budget line. The block then comes to 19,300 of its
-       20,000 um2.
-   * - Severity
+       legs) take about 11,300 um2 with end dummies against an 8,000 um2
+       budget line. The block then comes to 19,300 of its 20,000 um2.
      - Medium
-   * - Fix
      - The divider legs are short (finding 1), the dummies of the resistor
        pair are short end segments, and Pulden reports the rppd area beside
        Cs.
-   * - Covered by
-     - The area row.
-   * - Status
-     - ``vtc_isrc`` reports its rppd area in ``build/vtc_isrc/sizing.json``:
-       4,965 um2 for both units with their end dummies at Cs = 0.55 pF
-       (``python3 -m pulden build``). The whole cell, ring included, measures
-       6,570 um2 in the lvs check of ``signoff run signoff/vtc.toml``. The
-       area row is judged only on the whole block, so it stays open in
-       ``signoff/pending`` until the block is assembled.
-
-9. A missed design target aborts the quarter-capacitor fault
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - The quarter-capacitor patch in ``size_vtc`` makes Pulden's own noise
-       check fail. If that miss stops the build, the sign-off counts the
-       fault's failed build as no catch, and the acceptance test can never
-       pass.
-   * - Severity
+     - ``vtc_isrc`` writes its rppd area beside Cs in its sizing record. The
+       area row judges the whole block and is open in the pending list until
+       ``vtc`` is laid out.
+   * - 9\. A missed design target aborts the quarter-capacitor fault
+     - The quarter_cs patch in ``size_vtc`` makes Pulden's own noise check
+       fail. If that miss stops the build, the sign-off counts the fault as
+       not caught, and the acceptance test can never pass.
      - Medium
-   * - Fix
-     - A missed design target is written into the prediction record and
+     - A missed target is written to ``build/vtc/prediction.json`` and
        printed, and only bad input stops Pulden. The cut is planted after the
        sizing checks.
-   * - Covered by
-     - The quarter-capacitor ``[[fault]]`` entry of the sign-off
-       configuration, which must fail spec:noise, and a unit test in
-       ``tests/`` that a missed target is recorded and printed while every
-       view is still written.
-   * - Status
-     - Not built yet, open in ``signoff/pending``.
+     - ``size_vtc`` with ``tests/test_vtc_size.py``. The quarter_cs fault,
+       which must fail spec:noise, is not built yet, open in the pending list.
+   * - 10\. Power-down during a ramp leaves OUT armed
+     - START rises at VIN = 0.5 V and EN falls 0.3 us later, before any
+       crossing, and the logic keeps OUT armed while the comparator loses its
+       bias. After the next wake the comparator in track compares VIN = 50 mV
+       with Vota near 250 mV, reads "crossed" and sets OUT before START.
+     - High
+     - EN low and SMP high disarm OUT by level, and SMP high clears OUT
+       whatever EN is (VTC design rules, section Control logic).
+     - Not built yet, open in the pending list (the startup bench waking after
+       a finished conversion and after a ramp cut short, at six corners).
+   * - 11\. Edge noise without the comparator's loads
+     - The overlay gave the comparator only its input pair, so with 240 uV
+       across Cs and 125 uV from the pair the bench reports 271 uV and passes.
+       Loads with the pair's gm raise the comparator to 177 uV and the true
+       edge noise to 298 uV, above the 281.9 uV row.
+     - High
+     - The overlay injects the whole input-referred comparator noise from
+       ``.noise`` at balance, loads and later stages included, and that source
+       has a hold check of its own (VTC design rules, section Noise overlay).
+     - Not built yet, open in the pending list (the comparator hold check of
+       noise_hold, then the edge_noise row, at six corners).
+   * - 12\. Start-up prediction compared with the earliest valid START
+     - The ramp averages the current error, so a conversion is valid while the
+       current is still 1.4% low, and the earliest valid START comes near
+       0.47 us against 0.1% settling at 0.60 us. A model predicting 0.38 us
+       passes with 19% although it is 37% short, and an exact model fails with
+       28%.
+     - Medium
+     - settling_us is the time from EN rise until the ramp current into a held
+       node stays within 0.1% of its final value. The earliest valid START is
+       printed apart and compared with nothing (VTC design rules, section
+       Startup bench).
+     - Not built yet, open in the pending list (settling_us and
+       startup_prediction of the startup bench at six corners).
+   * - 13\. The MN1 overlay source had no hold check
+     - The plan checked the sampling network and the ramp source against
+       ``.noise`` but not MN1. An MN1 source with the wrong density, or on the
+       wrong nets, would pass every check and move the noise row.
+     - Medium
+     - Every overlay source has its own hold check. MN1 is checked alone at
+       the ramp operating point, with its drain at mid-scale and its current
+       integrated on a capacitor equal to Cs.
+     - Not built yet, open in the pending list (MN1 hold row of noise_hold at
+       six corners).
+   * - 14\. Comparator gate charge stored on Cs
+     - A 10/0.5 um PMOS comparator pair on the floating top plate and on the
+       gate node moves a Vin-dependent gate charge onto Cs (0.55 pF) in hold
+       and in the ramp. That alone gives 2.12 to 3.31 LSB of endpoint INL over
+       the corners.
+     - High
+     - CMP_P is held at VDD in track and hold and joins MN1's drain only in
+       the ramp, and CMP_N is the Vota replica, so no comparator input touches
+       a floating node. ``vtc_core`` is built this way.
+     - LVS of ``vtc_core``, and core_ramp on the extracted ``vtc_core`` at six
+       corners, which judges core_inl and prints the stored capacitor voltage
+       after the level shift. The inl row with ``vtc_cmp`` attached is not
+       built yet, open in the pending list.
+   * - 15\. No headroom for the reference at ss 0 C
+     - With SREF at VDD/2 the drawn pair needs its gate line at 0.09 V at
+       ss 0 C, below where an amplifier output stops. The current falls to 76
+       to 85%, and the full-scale ramp at ss with worst-case passives grows to
+       1.02 to 1.15 us against 1.0 us.
+     - High
+     - R drops 0.4 V with SREF at 2/3 VDD, and the divider has three short
+       legs. ``size_vtc`` re-sizes the pair for this and checks at ss 0 C that
+       the gate line stays above the amplifier's 0.2 V output floor and that
+       the ramp PMOS is saturated at that corner's Vota.
+     - ``tests/test_vtc_size.py`` for the sizing check, and the core_ramp row
+       at six corners with a bench source holding SREF. The ramp row with
+       ``vtc_ref`` is not built yet, open in the pending list.
+   * - 16\. Hold checks into a held node cannot agree with ``.noise``
+     - The ramp current's density rises from 1.2e-13 A/sqrt(Hz) at 1 MHz to
+       5.0e-13 at 100 MHz, so its rms into a held node follows the ``.noise``
+       band and the trnoise step (14.9 nA to 500 MHz against 2.2 nA in band).
+       hold_error sits near -85% with nothing wrong.
+     - High
+     - Each current source is integrated on a capacitor equal to Cs over the
+       full-scale window and compared with the window-weighted ``.noise``
+       density. Fits and Vcur use only the band below a few times 1/T_ramp.
+     - ``tests/test_noise.py`` covers Vcur band-averaged below 3/T_ramp. The
+       hold rows of noise_hold and the unit test of the window weighting are
+       not built yet, open in the pending list.
+   * - 17\. Ramp current measured at a voltage it never sees
+     - The ramp current feeds the gate node, which stays at Vota, but the plan
+       held it at Vota + 0.25 V for settling, ``.noise`` and the hold check.
+       There a 2/10 um ramp PMOS carries 3.2 to 17% less and settles through a
+       triode channel.
+     - Medium
+     - The node is held at the corner's gate-node voltage (Vota) for the
+       startup bench, the ``.noise`` point and the hold check. Only MN1's
+       check holds a drain at mid-scale.
+     - ``tests/test_vtc_size.py`` for the check that the ramp PMOS is
+       saturated at Vota at ss 0 C. startup_prediction and the ramp-source
+       hold row are not built yet, open in the pending list.
+   * - 18\. Latches without a state at first power-up
+     - With EN low the logic held OUT and its phase state. From first
+       power-up a symmetric lv latch at ff 85 C solved to 0.62 V on both sides
+       and drew 28 uA, with OUT at mid-rail and the switches half on.
+     - Medium
+     - EN low resets the phase state to stop and clears OUT and its arming
+       (Pulden architecture, section Phases). A bench that starts from an
+       operating point with EN low fails when a logic node lies between 0.2
+       and 1.0 V.
+     - Not built yet. The startup bench is open in the pending list, and the
+       powerdown bench, a stretch row, is listed there as a comment.
 
-Second review
--------------
-
-Case 1. Power-down during a ramp leaves OUT armed
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - START rises with VIN = 0.5 V and EN falls 0.3 us later. The logic holds
-       its state in power-down (the plan, section Enable and start-up), so OUT
-       stays armed while the comparator loses its bias. If the unbiased
-       comparator output rests at "crossed", OUT rises in sleep. Otherwise the
-       arming lasts until the next wake, where the comparator in track sees
-       VIN = 50 mV against Vota of about 250 mV and reads "crossed". OUT then
-       rises before START, and START gives no rising edge. The plan clears OUT
-       at SMP rise but never disarms it.
-   * - Check
-     - At 0.3 us the capacitor still holds 0.5 x (1 - 0.3/0.72) = 0.29 V on
-       the nominal 0.72 us ramp and 0.24 V on the shortest 0.58 us ramp, so EN
-       falls before any crossing at every corner. In track the top plate sits
-       at VIN and the gate node at Vota, so every input below Vota reads
-       "crossed". With Vota at 250 mV that is half of the input range.
-   * - Severity
-     - High, because the converter gives an OUT edge without a crossing in
-       ordinary duty-cycled use.
-   * - Fix
-     - OUT is disarmed whenever EN is low or SMP is high, and SMP high clears
-       OUT by level whatever EN is. The start-up bench wakes after a finished
-       conversion and after an interrupted ramp. The rule is given in VTC
-       design rules, section Control logic.
-   * - Covered by
-     - The two wake cases of ``benches/startup.sp``, in which OUT must not rise
-       before a crossing after START.
-   * - Status
-     - Not built yet, open in ``signoff/pending``. The logic and the startup
-       bench do not exist.
-
-Case 2. The edge-noise bench leaves out most comparator noise
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - ngspice adds no device noise to a transient, so the bench sees only the
-       overlay, and the overlay gives the comparator nothing but its input
-       pair. With 240 uV across Cs and 125 uV from the pair the bench reports
-       271 uV, and both the noise and the edge_noise rows pass. Loads with the
-       same gm as the pair double the comparator's noise power to 177 uV, and
-       the true jitter of 298 uV is above the 281.9 uV row. The overlay checks
-       of noise_hold cover only the track network and the ramp source, so
-       nothing catches the gap.
-   * - Check
-     - sqrt(240^2 + 125^2) = 270.6 uV. sqrt(2 x 125^2) = 176.8 uV.
-       sqrt(240^2 + 176.8^2) = 298.1 uV, 5.7% above the row. The miss needs
-       more than sqrt(281.9^2 - 176.8^2) = 219.6 uV across Cs. At the 190 uV
-       design target the same comparator gives 259.5 uV and passes, but the
-       noise row allows up to 250 uV.
-   * - Severity
-     - High, because a binding row can pass a converter that misses it and
-       the comparator's 125 uV share is never measured.
-   * - Fix
-     - The overlay injects the whole input-referred noise of the comparator,
-       taken from ``.noise`` at balance with its loads and later stages, and
-       the comparator overlay is checked against that ``.noise`` total. The
-       rule is given in VTC design rules, section Noise overlay.
-   * - Covered by
-     - The edge_noise row of the noise command bench and a comparator hold
-       case in the noise_hold command bench, both at six corners, and a unit
-       test in ``tests/`` that the comparator overlay carries the whole
-       ``.noise`` total rather than the pair's part.
-   * - Status
-     - Not built yet, open in ``signoff/pending``. The overlay, the benches and
-       the comparator do not exist.
-
-Case 3. startup_prediction compares the earliest valid START with a 0.1% settling time
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
-     - The ramp averages the current error, so the earliest START with a valid
-       conversion comes before the current has settled. By the plan's budget
-       the slew ends at 0.25 us and 0.1% is reached at 0.60 us, a time
-       constant of about 51 ns. A current error of 1.4% at START moves the
-       edge of a 0.72 us ramp by only 0.5 LSB, so the bench reports about
-       0.47 us. A model that predicts 0.38 us passes with 19% error although
-       it is 37% below the true 0.60 us, and an exact model fails with 28%.
-   * - Check
-     - 0.1% of a first-order step takes ln(1000) = 6.91 time constants, so
-       0.35 us of settling gives 50.7 ns. A 1.4% error is reached after
-       ln(1/0.014) = 4.27 time constants (216 ns), at 0.466 us. Over a ramp
-       much longer than the time constant the missing charge is 1.4% of the
-       current for 50.7 ns, which delays the edge by 0.71 ns. One LSB of time
-       is 0.72 us / 512 = 1.41 ns, so the shift is 0.50 LSB (exactly half an
-       LSB at 1.39%). (0.47 - 0.38)/0.47 = 19.1%, (0.60 - 0.38)/0.60 = 36.7%
-       and (0.60 - 0.47)/0.47 = 27.7%.
-   * - Severity
-     - Medium, because the prediction row is misjudged both ways while the
-       startup row itself is judged correctly, as in finding 7.
-   * - Fix
-     - settling_us is the time from EN rise until the ramp current, fed into a
-       held node, stays within 0.1% of its final value, and startup_prediction
-       compares it with Pulden's prediction. The earliest valid START is
-       printed as a separate figure. The rule is given in VTC design rules,
-       section Startup bench.
-   * - Covered by
-     - settling_us and the earliest valid START of ``benches/startup.sp``, and
-       startup_prediction at six corners.
-   * - Status
-     - Not built yet, open in ``signoff/pending``. The startup bench, the
-       divider and the amplifier do not exist.
-
-Changes made while building
+Changes made by the project
 ---------------------------
 
-These choices of the current-source pair are not spelled out in the plan, so
-they get the same treatment as a finding.
-
-10. Resistors inside the N-well
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+These choices were made while building and get the same treatment as a
+finding.
 
 .. list-table::
-   :widths: 18 82
+   :header-rows: 1
+   :widths: 14 26 8 28 24
 
-   * - Failing case
-     - With the rppd units on the substrate, the cell needs a VSS port and a
-       substrate tie that its port list (VDD, PB, SREF, DREF, DRAMP) does not
-       have, and substrate noise couples into the body of the degeneration
-       resistors.
-   * - Severity
+   * - Change
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A\. Vota replica fed by the reference branch
+     - In the plan a third degenerated copy of the ramp source feeds the
+       replica. It costs a third rppd unit (about 1,300 um2 at 0.59 pF) and
+       leaves the reference drain at a voltage unlike the ramp drain.
+     - Low, a design choice
+     - The reference drain (DREF) joins the replica diode (CMP_N), so the
+       matched reference current flows into the replica and both pair drains
+       sit at Vota. The replica's noise and start-up now come with the
+       reference branch.
+     - LVS of ``vtc_core`` and core_ramp. The replica's noise share is judged
+       with the comparator's hold check, not built yet, open in the pending
+       list.
+   * - B\. Resistors inside the N-well
+     - With the rppd units on the substrate, ``vtc_isrc`` would need a VSS port
+       and a substrate tie beyond its ports (VDD, PB, SREF, DREF, DRAMP), and
+       substrate noise would couple into the degeneration.
      - Medium
-   * - Fix
-     - The rppd sections and their dummies sit in the same N-well as the PMOS
-       row, inside the ntap ring, so their body terminal is VDD. The body
-       capacitance of a unit now loads the reference node towards VDD. The
-       kit's DRC deck passes with this arrangement.
-   * - Covered by
-     - drc and lvs of ``vtc_isrc`` in ``signoff run signoff/vtc.toml`` (body
-       terminal on VDD). The effect of the body capacitance on settling is
-       judged by ``benches/startup.sp``.
-   * - Status
-     - drc and lvs pass. The startup bench is not built yet, open in
-       ``signoff/pending``.
-
-11. Resistor sections and their spacing
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :widths: 18 82
-
-   * - Failing case
+     - The rppd sections and their dummies sit in the N-well of the PMOS row,
+       inside the ntap ring, so their body is on VDD. Their body capacitance
+       now loads the reference node towards VDD.
+     - drc and lvs of ``vtc_isrc`` in ``signoff run signoff/vtc.toml``. The
+       effect of the body capacitance on settling is judged by the startup
+       bench, not built yet, open in the pending list.
+   * - C\. Resistor sections and their spacing
      - One serpentine rppd per unit cannot be interleaved with the other unit.
-       Sections placed at the serpentine's own 0.18 um poly space violate the
-       kit's SalBlock, pSD and EXTBlock spacing rules (Sal.b, Sal.d, Sal.e,
-       pSD.b, EXTB.b) where two PCells meet.
-   * - Severity
+       Sections at the serpentine's own 0.18 um poly space break the kit's
+       Sal.b, Sal.d, Sal.e, pSD.b and EXTB.b rules where two PCells meet.
      - Medium
-   * - Fix
-     - Each unit is four equal sections in series (eight 96 um segments
-       each at Cs = 0.55 pF, from ``python3 -m pulden build``), placed ABBAABBA with a single-segment dummy at each end, 0.85 um of
-       poly space between PCells. Every section sees the same neighbours, so
-       the wider gap does not disturb the common centroid.
-   * - Covered by
-     - drc of ``vtc_isrc``, and ``tests/test_isrc.py`` (order and centroid
-       of the rows, unit resistance from ngspice ``.op`` against the hand value
-       within 2%).
-   * - Status
-     - Both pass.
-
+     - Each unit is four equal sections in series, placed ABBAABBA with a
+       one-segment dummy at each end and 0.85 um between PCells. Every section
+       sees the same neighbours, so the wider gap leaves the common centroid
+       intact.
+     - drc of ``vtc_isrc``, and ``tests/test_isrc.py`` (row order and
+       centroid, unit resistance from ngspice ``.op`` within 2% of the hand
+       value).

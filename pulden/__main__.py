@@ -3,59 +3,89 @@ import json
 import sys
 from pathlib import Path
 
+from pulden.characterise import TableError, characterise
 from pulden.circuit import CircuitError
+from pulden.corners import LIMITS, CornerError, read_corners
 from pulden.devices import DeviceError
-from pulden.vtc.isrc import PORTS, placement, schematic, size_isrc
+from pulden.ngspice import SimulationError
+from pulden.noise import NoiseError
+from pulden.vtc import core, isrc
+from pulden.vtc.size import prediction, size_vtc, source_noise_runner
 from pulden.writers.files import replace_atomically
 from pulden.writers.gds import LayoutToolError, write_gds
 from pulden.writers.lef import LefError, write_lef
 from pulden.writers.spice import write_spice
 
+SOURCE = "pulden (python3 -m pulden build)"
 
-def build_isrc(out, cs, ramp_time):
-    folder = Path(out) / "vtc_isrc"
-    sizing = size_isrc(cs=cs, ramp_time=ramp_time)
-    cell = schematic(sizing)
-    write_spice(cell, folder / "vtc_isrc.spice", source="pulden (python3 -m pulden build)")
-    write_gds(placement(sizing, cell), folder / "vtc_isrc.gds")
-    write_lef(folder / "vtc_isrc.gds", "vtc_isrc", folder / "vtc_isrc.lef", PORTS)
 
-    report = {
-        "cs_f": sizing.cs,
-        "ramp_time_s": sizing.ramp_time,
-        "current_a": sizing.current,
-        "resistance_target_ohm": sizing.resistance,
-        "resistance_drawn_ohm": sizing.unit_resistance,
-        "ramp_estimate_s": sizing.ramp_estimate,
-        "finger": sizing.finger.spice_params(),
-        "section": sizing.section.spice_params(),
-        "rppd_area_um2": sizing.rppd_area_um2,
+def write_views(folder, cell, layout, ports):
+    folder = Path(folder)
+    write_spice(cell, folder / f"{cell.name}.spice", source=SOURCE)
+    write_gds(layout, folder / f"{cell.name}.gds")
+    write_lef(folder / f"{cell.name}.gds", cell.name, folder / f"{cell.name}.lef", ports)
+
+
+def isrc_report(pair):
+    return {
+        "cs_f": pair.cs,
+        "ramp_time_s": pair.ramp_time,
+        "current_a": pair.current,
+        "resistance_target_ohm": pair.resistance,
+        "resistance_drawn_ohm": pair.unit_resistance,
+        "ramp_estimate_s": pair.ramp_estimate,
+        "finger": pair.finger.spice_params(),
+        "section": pair.section.spice_params(),
+        "rppd_area_um2": pair.rppd_area_um2,
     }
-    replace_atomically(folder / "sizing.json", json.dumps(report, indent=1) + "\n")
-    return report
+
+
+def build(out, limits=LIMITS, workers=2):
+    out = Path(out)
+    corners = read_corners(limits)
+    tables = characterise(limits, out / "tables", workers=workers)
+    sizing = size_vtc(corners, tables, source_noise_runner(out / "vtc" / "noise"))
+    devices = sizing.devices
+
+    pair_cell = isrc.schematic(devices.pair)
+    write_views(out / "vtc_isrc", pair_cell, isrc.placement(devices.pair, pair_cell), isrc.PORTS)
+    replace_atomically(out / "vtc_isrc" / "sizing.json", json.dumps(isrc_report(devices.pair), indent=1) + "\n")
+
+    core_cell = core.schematic(devices)
+    write_views(out / "vtc_core", core_cell, core.placement(devices, core_cell), core.PORTS)
+
+    report = prediction(sizing, limits)
+    replace_atomically(out / "vtc" / "prediction.json", json.dumps(report, indent=1) + "\n")
+    return sizing, report
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pulden")
     commands = parser.add_subparsers(dest="command", required=True)
-    build = commands.add_parser("build", help="size the cells and write their views")
-    build.add_argument("--out", default="build")
-    build.add_argument("--cs", type=float, default=0.55e-12, help="sampling capacitor, F")
-    build.add_argument("--ramp", type=float, default=0.72e-6, help="nominal full-scale ramp, s")
+    command = commands.add_parser("build", help="characterise the devices, size the cells and write their views")
+    command.add_argument("--out", default="build")
+    command.add_argument("--limits", default=str(LIMITS), help="the specification's limits file")
+    command.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
 
     try:
-        report = build_isrc(arguments.out, arguments.cs, arguments.ramp)
-    except (DeviceError, CircuitError) as error:
+        sizing, report = build(arguments.out, arguments.limits, arguments.workers)
+    except (DeviceError, CircuitError, CornerError) as error:
         print(f"pulden: bad input: {error}", file=sys.stderr)
         return 2
-    except (LayoutToolError, LefError) as error:
+    except (LayoutToolError, LefError, SimulationError, TableError, NoiseError) as error:
         print(f"pulden: {error}", file=sys.stderr)
         return 1
-    print(f"vtc_isrc: I = {report['current_a'] * 1e6:.4f} uA, "
-          f"R = {report['resistance_drawn_ohm'] / 1e6:.4f} Mohm drawn "
-          f"({report['resistance_target_ohm'] / 1e6:.4f} wanted), "
-          f"rppd area {report['rppd_area_um2']:.0f} um2")
+
+    devices = sizing.devices
+    bound = report["bound"]
+    print(f"vtc: Cs = {devices.cs.capacitance * 1e12:.4f} pF, worst corner {bound['corner']}, "
+          f"Vcur = {bound['vcur_v']:.3f} V below {bound['band_hz'][1] / 1e6:.2f} MHz, "
+          f"bound {bound['sigma_uv']:.1f} uV against {report['targets']['noise_uv']:.0f} uV")
+    print(f"vtc_isrc: I = {devices.pair.current * 1e6:.4f} uA, "
+          f"R = {devices.pair.unit_resistance / 1e6:.4f} Mohm, rppd area {devices.pair.rppd_area_um2:.0f} um2")
+    for miss in report["misses"]:
+        print(f"pulden: missed target: {miss}")
     return 0
 
 

@@ -48,6 +48,14 @@ class Cell:
             raise CircuitError(f"cell {self.name}: port {' '.join(unused)} connects to nothing")
 
     @property
+    def terminals(self):
+        return self.ports
+
+    @property
+    def model(self):
+        return self.name
+
+    @property
     def nets(self):
         ordered = list(self.ports)
         for instance in self.instances:
@@ -66,3 +74,18 @@ class Cell:
 def _check_name(name, where):
     if not isinstance(name, str) or not name or not all(c.isalnum() or c == "_" for c in name):
         raise CircuitError(f"{where}: bad name {name!r}, use letters, digits and underscores")
+
+
+def flatten(cell, prefix=""):
+    """The cell as kit devices only; inner instances and nets of a subcell get its name as prefix."""
+    instances = []
+    for instance in cell.instances:
+        if isinstance(instance.device, Cell):
+            child = flatten(instance.device)
+            mapping = dict(zip(child.ports, instance.nets))
+            for inner in child.instances:
+                nets = tuple(mapping.get(net, f"{instance.name}_{net}") for net in inner.nets)
+                instances.append(Instance(f"{instance.name}_{inner.name}", inner.device, nets))
+        else:
+            instances.append(instance)
+    return Cell(cell.name, cell.ports, tuple(instances))

@@ -1,3 +1,4 @@
+import json
 import tempfile
 import unittest
 from pathlib import Path
@@ -18,9 +19,10 @@ def hand_section_ohm(w, l, b, ps):
 class SizingTest(unittest.TestCase):
     def test_nominal(self):
         sizing = size_isrc()
+        # 0.4 V across R, SREF at 2/3 VDD
         self.assertAlmostEqual(sizing.current * 1e6, 0.3819, places=4)
-        self.assertAlmostEqual(sizing.resistance / 1e6, 1.5709, places=4)
-        self.assertEqual((sizing.section.w, sizing.section.l, sizing.section.b), (0.5, 96.0, 7))
+        self.assertAlmostEqual(sizing.resistance / 1e6, 1.0473, places=4)
+        self.assertEqual((sizing.section.w, sizing.section.l, sizing.section.b), (0.5, 85.28, 5))
         self.assertLess(abs(sizing.unit_resistance / sizing.resistance - 1), 1e-3)
         self.assertEqual((sizing.finger.w, sizing.finger.l), (7.9, 4.0))
 
@@ -95,7 +97,7 @@ class PlacementTest(unittest.TestCase):
 
 
 class OperatingPointTest(unittest.TestCase):
-    """The netlist read back by ngspice, with an ideal loop holding SREF at VDD/2."""
+    """The netlist read back by ngspice, with an ideal loop holding SREF at 2/3 VDD."""
 
     def test_unit_resistance_and_match(self):
         sizing = size_isrc()
@@ -108,7 +110,7 @@ class OperatingPointTest(unittest.TestCase):
                 ".lib cornerRES.lib res_typ",
                 f".include {netlist}",
                 "VVDD VDD 0 1.2",
-                "VMID MID 0 0.6",
+                "VMID MID 0 0.8",
                 "EPB PB 0 MID SREF 100",
                 "VDREF DREF 0 0.3",
                 "VDRAMP DRAMP 0 0.2",
@@ -149,9 +151,12 @@ class CommandTest(unittest.TestCase):
         from pulden.__main__ import main
 
         with tempfile.TemporaryDirectory() as folder, redirect_stderr(StringIO()) as errors:
-            self.assertEqual(main(["build", "--out", folder, "--cs=-1e-12"]), 2)
-            self.assertEqual(list(Path(folder).rglob("*")), [])
-        self.assertIn("cs = -1e-12", errors.getvalue())
+            limits = Path(folder) / "bad.limits.toml"
+            limits.write_text('[[corner]]\nname = "tt_0"\nprocess = "tt"\nvdd = "high"\ntemp = 0\n')
+            out = Path(folder) / "out"
+            self.assertEqual(main(["build", "--out", str(out), "--limits", str(limits)]), 2)
+            self.assertFalse(out.exists())
+        self.assertIn("vdd = 'high'", errors.getvalue())
 
 
 
@@ -163,6 +168,7 @@ class BuiltLayoutTest(unittest.TestCase):
 
         path = Path(__file__).resolve().parents[1] / "build" / "vtc_isrc" / "vtc_isrc.gds"
         self.assertTrue(path.is_file(), f"{path} not built")
+        self.path = path
         self.db = db
         self.layout = db.Layout()
         self.layout.read(str(path))
@@ -179,7 +185,8 @@ class BuiltLayoutTest(unittest.TestCase):
         union = boxes[0]
         for box in boxes[1:]:
             union += box
-        self.assertLess(abs(union.area() / size_isrc().rppd_area_um2 - 1), 0.01)
+        sizing = json.loads(self.path.with_name("sizing.json").read_text())
+        self.assertLess(abs(union.area() / sizing["rppd_area_um2"] - 1), 0.01)
 
     def test_ring_is_one_closed_loop(self):
         region = self.db.Region()

@@ -6,29 +6,27 @@ DIVIDERCHAR "/" ;
 MACRO vtc_isrc
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 56.010 BY 117.300 ;
+  SIZE 40.485 BY 105.655 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 2.660 1.160 3.120 3.530 ;
-        RECT 52.890 1.160 53.350 3.530 ;
-        RECT 0.320 1.160 1.160 116.140 ;
-        RECT 15.365 113.470 15.625 116.140 ;
-        RECT 13.175 113.210 15.625 113.470 ;
-        RECT 15.365 112.660 15.625 113.210 ;
-        RECT 15.415 105.060 15.575 112.660 ;
-        RECT 44.765 113.470 45.025 116.140 ;
-        RECT 42.575 113.210 45.025 113.470 ;
-        RECT 44.765 112.660 45.025 113.210 ;
-        RECT 44.815 105.060 44.975 112.660 ;
-        RECT 0.335 116.360 55.675 116.980 ;
-        RECT 0.320 116.140 55.690 116.360 ;
-        RECT 54.850 1.160 55.690 116.140 ;
-        RECT 0.320 0.940 55.690 1.160 ;
-        RECT 0.335 0.320 55.675 0.940 ;
+        RECT 5.325 1.160 5.785 3.335 ;
+        RECT 33.795 1.160 34.255 3.335 ;
+        RECT 0.320 1.160 1.160 104.495 ;
+        RECT 7.150 101.825 7.410 104.495 ;
+        RECT 4.960 101.565 7.410 101.825 ;
+        RECT 7.150 101.015 7.410 101.565 ;
+        RECT 7.200 91.315 7.360 101.015 ;
+        RECT 36.550 101.825 36.810 104.495 ;
+        RECT 34.360 101.565 36.810 101.825 ;
+        RECT 36.550 101.015 36.810 101.565 ;
+        RECT 36.600 91.315 36.760 101.015 ;
+        RECT 0.280 104.495 39.300 105.335 ;
+        RECT 38.420 1.160 39.260 104.495 ;
+        RECT 0.280 0.320 39.300 1.160 ;
     END
   END VDD
   PIN PB
@@ -36,7 +34,7 @@ MACRO vtc_isrc
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 19.040 102.460 36.970 102.760 ;
+        RECT 10.825 88.115 40.485 88.415 ;
     END
   END PB
   PIN SREF
@@ -44,7 +42,7 @@ MACRO vtc_isrc
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 16.850 101.860 51.915 102.160 ;
+        RECT 8.635 89.315 40.485 89.615 ;
     END
   END SREF
   PIN DREF
@@ -52,7 +50,7 @@ MACRO vtc_isrc
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 21.230 113.960 39.160 114.260 ;
+        RECT 13.015 102.315 40.485 102.615 ;
     END
   END DREF
   PIN DRAMP
@@ -60,149 +58,149 @@ MACRO vtc_isrc
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.110 114.560 33.280 114.860 ;
+        RECT 18.895 102.915 40.485 103.215 ;
     END
   END DRAMP
   OBS
     LAYER Metal1 ;
-      RECT 2.660 99.790 3.120 100.090 ;
-      RECT 4.010 99.790 4.470 100.090 ;
-      RECT 10.120 99.790 10.580 100.090 ;
-      RECT 16.230 99.790 16.690 100.090 ;
-      RECT 22.340 99.790 22.800 100.090 ;
-      RECT 28.450 99.790 28.910 100.090 ;
-      RECT 34.560 99.790 35.020 100.090 ;
-      RECT 40.670 99.790 41.130 100.090 ;
-      RECT 46.780 99.790 47.240 100.090 ;
-      RECT 52.890 99.790 53.350 100.090 ;
-      RECT 8.770 99.830 9.230 100.130 ;
-      RECT 14.880 99.830 15.340 100.130 ;
-      RECT 20.990 99.830 21.450 100.130 ;
-      RECT 27.100 99.830 27.560 100.130 ;
-      RECT 33.210 99.830 33.670 100.130 ;
-      RECT 39.320 99.830 39.780 100.130 ;
-      RECT 45.430 99.830 45.890 100.130 ;
-      RECT 51.540 99.830 52.000 100.130 ;
-      RECT 19.055 102.715 19.315 104.810 ;
-      RECT 19.040 102.505 19.330 102.715 ;
-      RECT 24.935 102.715 25.195 104.810 ;
-      RECT 24.920 102.505 25.210 102.715 ;
-      RECT 30.815 102.715 31.075 104.810 ;
-      RECT 30.800 102.505 31.090 102.715 ;
-      RECT 36.695 102.715 36.955 104.810 ;
-      RECT 36.680 102.505 36.970 102.715 ;
-      RECT 11.035 105.360 11.195 112.960 ;
-      RECT 10.985 103.915 11.245 105.360 ;
-      RECT 10.970 103.705 11.260 103.915 ;
-      RECT 16.915 105.360 17.075 112.960 ;
-      RECT 16.865 102.115 17.125 105.360 ;
-      RECT 16.850 101.905 17.140 102.115 ;
-      RECT 22.795 105.360 22.955 112.960 ;
-      RECT 22.745 100.915 23.005 105.360 ;
-      RECT 22.730 100.705 23.020 100.915 ;
-      RECT 28.675 105.360 28.835 112.960 ;
-      RECT 28.625 100.915 28.885 105.360 ;
-      RECT 28.610 100.705 28.900 100.915 ;
-      RECT 34.555 105.360 34.715 112.960 ;
-      RECT 34.505 102.115 34.765 105.360 ;
-      RECT 34.490 101.905 34.780 102.115 ;
-      RECT 40.435 105.360 40.595 112.960 ;
-      RECT 40.385 103.915 40.645 105.360 ;
-      RECT 40.370 103.705 40.660 103.915 ;
-      RECT 21.230 114.005 21.520 114.215 ;
-      RECT 21.245 112.660 21.505 114.005 ;
-      RECT 21.295 105.060 21.455 112.660 ;
-      RECT 38.870 114.005 39.160 114.215 ;
-      RECT 38.885 112.660 39.145 114.005 ;
-      RECT 38.935 105.060 39.095 112.660 ;
-      RECT 27.110 114.605 27.400 114.815 ;
-      RECT 27.125 112.660 27.385 114.605 ;
-      RECT 27.175 105.060 27.335 112.660 ;
-      RECT 32.990 114.605 33.280 114.815 ;
-      RECT 33.005 112.660 33.265 114.605 ;
-      RECT 33.055 105.060 33.215 112.660 ;
+      RECT 5.325 86.045 5.785 86.345 ;
+      RECT 6.675 86.045 7.135 86.345 ;
+      RECT 10.065 86.045 10.525 86.345 ;
+      RECT 13.455 86.045 13.915 86.345 ;
+      RECT 16.845 86.045 17.305 86.345 ;
+      RECT 20.235 86.045 20.695 86.345 ;
+      RECT 23.625 86.045 24.085 86.345 ;
+      RECT 27.015 86.045 27.475 86.345 ;
+      RECT 30.405 86.045 30.865 86.345 ;
+      RECT 33.795 86.045 34.255 86.345 ;
+      RECT 8.715 86.065 9.175 86.365 ;
+      RECT 12.105 86.065 12.565 86.365 ;
+      RECT 15.495 86.065 15.955 86.365 ;
+      RECT 18.885 86.065 19.345 86.365 ;
+      RECT 22.275 86.065 22.735 86.365 ;
+      RECT 25.665 86.065 26.125 86.365 ;
+      RECT 29.055 86.065 29.515 86.365 ;
+      RECT 32.445 86.065 32.905 86.365 ;
+      RECT 10.840 88.370 11.100 91.065 ;
+      RECT 10.825 88.160 11.115 88.370 ;
+      RECT 16.720 88.370 16.980 91.065 ;
+      RECT 16.705 88.160 16.995 88.370 ;
+      RECT 22.600 88.370 22.860 91.065 ;
+      RECT 22.585 88.160 22.875 88.370 ;
+      RECT 28.480 88.370 28.740 91.065 ;
+      RECT 28.465 88.160 28.755 88.370 ;
+      RECT 2.820 91.615 2.980 101.315 ;
+      RECT 2.770 90.170 3.030 91.615 ;
+      RECT 2.755 89.960 3.045 90.170 ;
+      RECT 8.700 91.615 8.860 101.315 ;
+      RECT 8.650 89.570 8.910 91.615 ;
+      RECT 8.635 89.360 8.925 89.570 ;
+      RECT 14.580 91.615 14.740 101.315 ;
+      RECT 14.530 87.770 14.790 91.615 ;
+      RECT 14.515 87.560 14.805 87.770 ;
+      RECT 20.460 91.615 20.620 101.315 ;
+      RECT 20.410 87.770 20.670 91.615 ;
+      RECT 20.395 87.560 20.685 87.770 ;
+      RECT 26.340 91.615 26.500 101.315 ;
+      RECT 26.290 89.570 26.550 91.615 ;
+      RECT 26.275 89.360 26.565 89.570 ;
+      RECT 32.220 91.615 32.380 101.315 ;
+      RECT 32.170 90.170 32.430 91.615 ;
+      RECT 32.155 89.960 32.445 90.170 ;
+      RECT 13.015 102.360 13.305 102.570 ;
+      RECT 13.030 101.015 13.290 102.360 ;
+      RECT 13.080 91.315 13.240 101.015 ;
+      RECT 30.655 102.360 30.945 102.570 ;
+      RECT 30.670 101.015 30.930 102.360 ;
+      RECT 30.720 91.315 30.880 101.015 ;
+      RECT 18.895 102.960 19.185 103.170 ;
+      RECT 18.910 101.015 19.170 102.960 ;
+      RECT 18.960 91.315 19.120 101.015 ;
+      RECT 24.775 102.960 25.065 103.170 ;
+      RECT 24.790 101.015 25.050 102.960 ;
+      RECT 24.840 91.315 25.000 101.015 ;
     LAYER Metal2 ;
-      RECT 2.740 99.710 3.040 100.210 ;
-      RECT 4.090 99.710 4.390 100.210 ;
-      RECT 8.850 99.710 9.150 100.210 ;
-      RECT 10.200 99.710 10.500 100.210 ;
-      RECT 14.960 99.710 15.260 100.210 ;
-      RECT 16.310 99.710 16.610 100.210 ;
-      RECT 21.070 99.710 21.370 100.210 ;
-      RECT 22.420 99.710 22.720 100.210 ;
-      RECT 27.180 99.710 27.480 100.210 ;
-      RECT 28.530 99.710 28.830 100.210 ;
-      RECT 33.290 99.710 33.590 100.210 ;
-      RECT 34.640 99.710 34.940 100.210 ;
-      RECT 39.400 99.710 39.700 100.210 ;
-      RECT 40.750 99.710 41.050 100.210 ;
-      RECT 45.510 99.710 45.810 100.210 ;
-      RECT 46.860 99.710 47.160 100.210 ;
-      RECT 51.620 99.710 51.920 100.210 ;
-      RECT 52.970 99.710 53.270 100.210 ;
-      RECT 22.730 100.660 45.805 100.960 ;
-      RECT 21.075 101.260 34.935 101.560 ;
-      RECT 14.965 102.460 16.605 102.760 ;
-      RECT 39.405 102.460 41.045 102.760 ;
-      RECT 8.855 103.060 22.715 103.360 ;
-      RECT 27.185 103.060 28.825 103.360 ;
-      RECT 33.295 103.060 47.155 103.360 ;
-      RECT 0.595 103.660 55.415 103.960 ;
+      RECT 5.405 85.965 5.705 86.465 ;
+      RECT 6.755 85.965 7.055 86.465 ;
+      RECT 8.795 85.965 9.095 86.465 ;
+      RECT 10.145 85.965 10.445 86.465 ;
+      RECT 12.185 85.965 12.485 86.465 ;
+      RECT 13.535 85.965 13.835 86.465 ;
+      RECT 15.575 85.965 15.875 86.465 ;
+      RECT 16.925 85.965 17.225 86.465 ;
+      RECT 18.965 85.965 19.265 86.465 ;
+      RECT 20.315 85.965 20.615 86.465 ;
+      RECT 22.355 85.965 22.655 86.465 ;
+      RECT 23.705 85.965 24.005 86.465 ;
+      RECT 25.745 85.965 26.045 86.465 ;
+      RECT 27.095 85.965 27.395 86.465 ;
+      RECT 29.135 85.965 29.435 86.465 ;
+      RECT 30.485 85.965 30.785 86.465 ;
+      RECT 32.525 85.965 32.825 86.465 ;
+      RECT 33.875 85.965 34.175 86.465 ;
+      RECT 15.580 86.915 24.000 87.215 ;
+      RECT 25.750 86.915 27.390 87.215 ;
+      RECT 12.190 87.515 13.830 87.815 ;
+      RECT 14.515 87.515 29.430 87.815 ;
+      RECT 8.800 88.715 17.220 89.015 ;
+      RECT 18.970 88.715 20.610 89.015 ;
+      RECT 22.360 88.715 30.780 89.015 ;
+      RECT 0.595 89.915 40.485 90.215 ;
     LAYER Metal3 ;
-      RECT 45.515 100.710 45.805 100.910 ;
-      RECT 45.530 100.060 45.790 100.710 ;
-      RECT 45.515 99.860 45.805 100.060 ;
-      RECT 21.075 101.310 21.365 101.510 ;
-      RECT 21.090 100.060 21.350 101.310 ;
-      RECT 21.075 99.860 21.365 100.060 ;
-      RECT 34.645 101.310 34.935 101.510 ;
-      RECT 34.660 100.060 34.920 101.310 ;
-      RECT 34.645 99.860 34.935 100.060 ;
-      RECT 51.625 101.910 51.915 102.110 ;
-      RECT 51.640 100.060 51.900 101.910 ;
-      RECT 51.625 99.860 51.915 100.060 ;
-      RECT 14.965 102.510 15.255 102.710 ;
-      RECT 14.980 100.060 15.240 102.510 ;
-      RECT 14.965 99.860 15.255 100.060 ;
-      RECT 16.315 102.510 16.605 102.710 ;
-      RECT 16.330 100.060 16.590 102.510 ;
-      RECT 16.315 99.860 16.605 100.060 ;
-      RECT 39.405 102.510 39.695 102.710 ;
-      RECT 39.420 100.060 39.680 102.510 ;
-      RECT 39.405 99.860 39.695 100.060 ;
-      RECT 40.755 102.510 41.045 102.710 ;
-      RECT 40.770 100.060 41.030 102.510 ;
-      RECT 40.755 99.860 41.045 100.060 ;
-      RECT 8.855 103.110 9.145 103.310 ;
-      RECT 8.870 100.060 9.130 103.110 ;
-      RECT 8.855 99.860 9.145 100.060 ;
-      RECT 22.425 103.110 22.715 103.310 ;
-      RECT 22.440 100.060 22.700 103.110 ;
-      RECT 22.425 99.860 22.715 100.060 ;
-      RECT 27.185 103.110 27.475 103.310 ;
-      RECT 27.200 100.060 27.460 103.110 ;
-      RECT 27.185 99.860 27.475 100.060 ;
-      RECT 28.535 103.110 28.825 103.310 ;
-      RECT 28.550 100.060 28.810 103.110 ;
-      RECT 28.535 99.860 28.825 100.060 ;
-      RECT 33.295 103.110 33.585 103.310 ;
-      RECT 33.310 100.060 33.570 103.110 ;
-      RECT 33.295 99.860 33.585 100.060 ;
-      RECT 46.865 103.110 47.155 103.310 ;
-      RECT 46.880 100.060 47.140 103.110 ;
-      RECT 46.865 99.860 47.155 100.060 ;
-      RECT 2.745 103.710 3.035 103.910 ;
-      RECT 2.760 100.060 3.020 103.710 ;
-      RECT 2.745 99.860 3.035 100.060 ;
-      RECT 4.095 103.710 4.385 103.910 ;
-      RECT 4.110 100.060 4.370 103.710 ;
-      RECT 4.095 99.860 4.385 100.060 ;
-      RECT 10.205 103.710 10.495 103.910 ;
-      RECT 10.220 100.060 10.480 103.710 ;
-      RECT 10.205 99.860 10.495 100.060 ;
-      RECT 52.975 103.710 53.265 103.910 ;
-      RECT 52.990 100.060 53.250 103.710 ;
-      RECT 52.975 99.860 53.265 100.060 ;
+      RECT 15.580 86.965 15.870 87.165 ;
+      RECT 15.595 86.315 15.855 86.965 ;
+      RECT 15.580 86.115 15.870 86.315 ;
+      RECT 23.710 86.965 24.000 87.165 ;
+      RECT 23.725 86.315 23.985 86.965 ;
+      RECT 23.710 86.115 24.000 86.315 ;
+      RECT 25.750 86.965 26.040 87.165 ;
+      RECT 25.765 86.315 26.025 86.965 ;
+      RECT 25.750 86.115 26.040 86.315 ;
+      RECT 27.100 86.965 27.390 87.165 ;
+      RECT 27.115 86.315 27.375 86.965 ;
+      RECT 27.100 86.115 27.390 86.315 ;
+      RECT 12.190 87.565 12.480 87.765 ;
+      RECT 12.205 86.315 12.465 87.565 ;
+      RECT 12.190 86.115 12.480 86.315 ;
+      RECT 13.540 87.565 13.830 87.765 ;
+      RECT 13.555 86.315 13.815 87.565 ;
+      RECT 13.540 86.115 13.830 86.315 ;
+      RECT 29.140 87.565 29.430 87.765 ;
+      RECT 29.155 86.315 29.415 87.565 ;
+      RECT 29.140 86.115 29.430 86.315 ;
+      RECT 8.800 88.765 9.090 88.965 ;
+      RECT 8.815 86.315 9.075 88.765 ;
+      RECT 8.800 86.115 9.090 86.315 ;
+      RECT 16.930 88.765 17.220 88.965 ;
+      RECT 16.945 86.315 17.205 88.765 ;
+      RECT 16.930 86.115 17.220 86.315 ;
+      RECT 18.970 88.765 19.260 88.965 ;
+      RECT 18.985 86.315 19.245 88.765 ;
+      RECT 18.970 86.115 19.260 86.315 ;
+      RECT 20.320 88.765 20.610 88.965 ;
+      RECT 20.335 86.315 20.595 88.765 ;
+      RECT 20.320 86.115 20.610 86.315 ;
+      RECT 22.360 88.765 22.650 88.965 ;
+      RECT 22.375 86.315 22.635 88.765 ;
+      RECT 22.360 86.115 22.650 86.315 ;
+      RECT 30.490 88.765 30.780 88.965 ;
+      RECT 30.505 86.315 30.765 88.765 ;
+      RECT 30.490 86.115 30.780 86.315 ;
+      RECT 32.530 89.365 32.820 89.565 ;
+      RECT 32.545 86.315 32.805 89.365 ;
+      RECT 32.530 86.115 32.820 86.315 ;
+      RECT 5.410 89.965 5.700 90.165 ;
+      RECT 5.425 86.315 5.685 89.965 ;
+      RECT 5.410 86.115 5.700 86.315 ;
+      RECT 6.760 89.965 7.050 90.165 ;
+      RECT 6.775 86.315 7.035 89.965 ;
+      RECT 6.760 86.115 7.050 86.315 ;
+      RECT 10.150 89.965 10.440 90.165 ;
+      RECT 10.165 86.315 10.425 89.965 ;
+      RECT 10.150 86.115 10.440 86.315 ;
+      RECT 33.880 89.965 34.170 90.165 ;
+      RECT 33.895 86.315 34.155 89.965 ;
+      RECT 33.880 86.115 34.170 86.315 ;
   END
 END vtc_isrc
 

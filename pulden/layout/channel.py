@@ -6,6 +6,7 @@ TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
 STUB_WIDTH = 0.26
 CLEARANCE = 0.6  # between two nets' tracks on one row, end to end
+MIN_TRACK_LENGTH = 0.6  # keeps a one-pin track above the Metal2 minimum area (M2.d)
 
 
 @dataclass(frozen=True)
@@ -32,6 +33,9 @@ def assign_tracks(pins, extend=None):
     for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
         low -= VIA_PAD["Metal2"][0] / 2
         high += VIA_PAD["Metal2"][0] / 2
+        if high - low < MIN_TRACK_LENGTH:
+            middle = (low + high) / 2
+            low, high = middle - MIN_TRACK_LENGTH / 2, middle + MIN_TRACK_LENGTH / 2
         for index, right_end in enumerate(tracks):
             if low >= right_end + CLEARANCE:
                 tracks[index] = high

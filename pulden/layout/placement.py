@@ -9,9 +9,13 @@ DRAWN = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "NWell": (31, 0),
 }
-PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
+PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
+              "Metal5": (67, 2), "TopMetal1": (126, 2)}
 
 # via_stack cut plus enclosure, as the kit's via PCell draws one cut
 VIA_PAD = {"Metal1": (0.29, 0.21), "Metal2": (0.29, 0.20), "Metal3": (0.29, 0.20)}
@@ -28,6 +32,7 @@ class Placement:
     rects: list = field(default_factory=list)
     vias: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    ports: dict = field(default_factory=dict)  # net: {"layer", "box"}, where a parent connects
 
     def pcell(self, name, device_or_pcell, params, x, y, rotation=0, mirror=False):
         self.pcells.append({
@@ -63,13 +68,40 @@ class Placement:
             "box": [snap(x - half), snap(y - half), snap(x + half), snap(y + half)],
         })
 
+    def port(self, net, layer, x1, y1, x2, y2):
+        self.ports[net] = {"layer": layer, "box": [snap(min(x1, x2)), snap(min(y1, y2)),
+                                                   snap(max(x1, x2)), snap(max(y1, y2))]}
+
     def shift(self, dx, dy):
         for item in self.pcells + self.vias + self.labels:
             item["x"] = snap(item["x"] + dx)
             item["y"] = snap(item["y"] + dy)
-        for item in self.rects + self.labels:
+        for item in self.rects + self.labels + list(self.ports.values()):
             x1, y1, x2, y2 = item["box"]
             item["box"] = [snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)]
+
+    def place(self, child, dx, dy, prefix):
+        """Copies a child placement, moved by (dx, dy), without its labels; returns its ports moved."""
+        for item in child.pcells:
+            self.pcell(f"{prefix}_{item['name']}", item["pcell"], item["params"], item["x"] + dx,
+                       item["y"] + dy, item["rotation"], item["mirror"])
+        for item in child.rects:
+            x1, y1, x2, y2 = item["box"]
+            self.rect(item["layer"], x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+        for item in child.vias:
+            self.via(item["bottom"], item["top"], item["x"] + dx, item["y"] + dy,
+                     item["columns"], item["rows"])
+        ports = {}
+        for net, item in child.ports.items():
+            x1, y1, x2, y2 = item["box"]
+            ports[net] = {"layer": item["layer"],
+                          "box": [snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)]}
+        return ports
+
+    def bbox(self, layers=None):
+        boxes = [item["box"] for item in self.rects if layers is None or item["layer"] in layers]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
 
     def to_dict(self):
         return {

@@ -11,6 +11,7 @@ PORTS = ("VDD", "PB", "SREF", "DREF", "DRAMP")
 
 # Sizing constants of the pair
 SWING = 0.5  # full-scale input, V
+SOURCE_FRACTION = 2 / 3  # SREF as a fraction of VDD, held by the reference amplifier
 FINGER_L = 4.0  # long for matching and output resistance, um
 CURRENT_DENSITY = 0.048  # A/m of finger width; keeps Vsg near 0.52 V at ss 0 C
 FINGER_W_MIN = 2.0
@@ -26,7 +27,13 @@ RESISTOR_ROW = "ABBAABBA"
 # Layout spacing
 PMOS_GAP = 1.2  # between the actives of two PMOS fingers
 RING_CLEARANCE = 1.2  # from the drawn devices to the tap's active
-SECTION_OVERHANG = 1.87  # a section's PCell box beyond its segment length, heads and bends
+# A section's PCell box beyond its segment length (heads and bends) for an odd bend
+# count, read from the rppd PCell at w = 0.5 um and ps = 0.18 um; the box also reaches
+# RESISTOR_BOX_MARGIN beyond the outer segments.
+SECTION_OVERHANGS = {1: 1.31, 3: 1.675, 5: 1.785, 7: 1.87, 9: 1.915}
+SECTION_OVERHANG_MAX = 1.95
+RESISTOR_BOX_MARGIN = 0.2
+EXIT_LENGTH = 1.0  # ports beyond the ring's outer edge
 SECTION_SPACE = 0.85  # poly space between resistor sections: their SalBlock, pSD and EXTBlock keep apart (Sal.b, Sal.d, Sal.e)
 
 
@@ -48,14 +55,14 @@ class IsrcSizing:
     @property
     def ramp_estimate(self):
         """Full-scale ramp time with the drawn resistor, nominal sheet resistance."""
-        current = self.vdd / 2 / self.unit_resistance
+        current = self.vdd * (1 - SOURCE_FRACTION) / self.unit_resistance
         return self.cs * SWING / current
 
     @property
     def rppd_area_um2(self):
         """Bounding box of the resistor row with its dummies, as placed."""
         starts, width = resistor_row(self)
-        return width * (self.section.l + SECTION_OVERHANG)
+        return (width + 2 * RESISTOR_BOX_MARGIN) * (self.section.l + section_overhang(self.section))
 
 
 def size_isrc(cs=0.55e-12, ramp_time=0.72e-6, vdd=1.2):
@@ -64,7 +71,7 @@ def size_isrc(cs=0.55e-12, ramp_time=0.72e-6, vdd=1.2):
             raise DeviceError(f"size_isrc {name} = {value!r} must be a positive number")
 
     current = cs * SWING / ramp_time
-    resistance = vdd / 2 / current
+    resistance = vdd * (1 - SOURCE_FRACTION) / current
 
     # FINGERS
     finger_w = math.floor(current / CURRENT_DENSITY * 1e7) / 10
@@ -196,8 +203,10 @@ def placement(sizing, cell=None):
         lower_pins.append(Pin("VDD", x + 0.25, None, "Metal3"))
 
     # LOWER CHANNEL
+    # The ports leave the ring on Metal2 to the right, where a parent cell meets them.
+    exit_x = inner_right + RING_WIDTH + EXIT_LENGTH
     channel_top = -1.1
-    extend = {"VDD": (ring_left_x, ring_right_x)}
+    extend = {"VDD": (ring_left_x, exit_x), "PB": (exit_x, exit_x), "SREF": (exit_x, exit_x)}
     resistor_top = snap(channel_top - depth(lower_pins, extend) - 1.0)
     pins = _with_y(lower_pins, resistor_top + pins_y)
     tracks, lowest = route(layout, pins, channel_top, extend)
@@ -208,10 +217,11 @@ def placement(sizing, cell=None):
     bottom_pin_y = resistor_top - (sizing.dummy_resistor.l + 0.28)
     for name, x in zip(("RD1", "RD2"), dummies_x):
         layout.pcell(name, "rppd", sizing.dummy_resistor.pcell_params(), x, resistor_top, mirror=True)
-    resistor_bottom = resistor_top - sizing.section.l - SECTION_OVERHANG + 0.65
+    resistor_bottom = resistor_top - sizing.section.l - section_overhang(sizing.section) + 0.65
 
     # UPPER CHANNEL
-    drains, highest = route(layout, upper_pins, width + 1.0, direction=1)
+    drains, highest = route(layout, upper_pins, width + 1.0,
+                            {"DREF": (exit_x, exit_x), "DRAMP": (exit_x, exit_x)}, direction=1)
 
     # RING
     inner_bottom = snap(resistor_bottom - RING_CLEARANCE)
@@ -234,9 +244,17 @@ def placement(sizing, cell=None):
         y, low, high = drains[net]
         layout.label("Metal2", net, (low + high) / 2, y)
 
+    for net, (y, low, high) in list(tracks.items()) + list(drains.items()):
+        if net in PORTS:
+            layout.port(net, "Metal2", high - 0.3, y - 0.15, high, y + 0.15)
+
     # The well's corner goes to the origin, so that the LEF and the GDS share coordinates.
     layout.shift(-(outer[0] - WELL_OVERHANG), -(outer[1] - WELL_OVERHANG))
     return layout
+
+
+def section_overhang(section):
+    return SECTION_OVERHANGS.get(section.b, SECTION_OVERHANG_MAX)
 
 
 def resistor_row(sizing):

@@ -1,9 +1,11 @@
 from pathlib import Path
 
+from pulden.circuit import flatten
 from pulden.writers.files import replace_atomically
 
 
 def subcircuit(cell):
+    cell = flatten(cell)
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
     for instance in cell.instances:
         device = instance.device

@@ -1,0 +1,242 @@
+import math
+from pathlib import Path
+
+from pulden.ngspice import models_folder, run_deck
+from pulden.vtc.isrc import SOURCE_FRACTION
+
+BOLTZMANN = 1.380649e-23  # J/K
+ZERO_CELSIUS = 273.15  # K
+BAND_FACTOR = 3  # Si is read below BAND_FACTOR / T_ramp
+
+# .noise sweep of the source
+POINTS_PER_DECADE = 20
+START = 1e3  # Hz
+STOP = 1e9  # Hz
+SWEEP_POINTS = POINTS_PER_DECADE * round(math.log10(STOP / START)) + 1
+BENCH_GAIN = 1e4  # ideal amplifier driving PB
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def _number(name, value, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise NoiseError(f"{name} = {value!r} is not a finite number")
+    if positive and value <= 0:
+        raise NoiseError(f"{name} = {value!r} must be positive")
+    return float(value)
+
+
+# FORMULAS
+
+def kelvin(temp_c):
+    temp = _number("temp_c", temp_c, positive=False) + ZERO_CELSIUS
+    if temp <= 0:
+        raise NoiseError(f"temp_c = {temp_c!r} lies below absolute zero")
+    return temp
+
+
+def ktc(c, temp_c):
+    """Rms kT/C noise in V of a capacitor c in F."""
+    return math.sqrt(BOLTZMANN * kelvin(temp_c) / _number("c", c))
+
+
+def quantisation_noise(bits=9, span=0.5):
+    """Rms quantisation noise LSB/sqrt(12) in V of an ideal quantiser over span V."""
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise NoiseError(f"bits = {bits!r} must be a positive integer")
+    return _number("span", span) / 2 ** bits / math.sqrt(12)
+
+
+def _excess(vin, vcur):
+    if _number("vin", vin, positive=False) < 0:
+        raise NoiseError(f"vin = {vin!r} must not be negative")
+    return 1 + 2 * vin / _number("vcur", vcur)
+
+
+def bound(c, temp_c, vin, vcur):
+    """Rms noise in V at the end of a slope of vin V, from kT/C (1 + 2 Vin/Vcur)."""
+    return math.sqrt(BOLTZMANN * kelvin(temp_c) / _number("c", c) * _excess(vin, vcur))
+
+
+def capacitance_for(sigma, temp_c, vin, vcur):
+    """Capacitance in F at which bound() equals sigma V."""
+    return BOLTZMANN * kelvin(temp_c) * _excess(vin, vcur) / _number("sigma", sigma) ** 2
+
+
+def vcur(current, density, temp_c):
+    """Headroom in V of a resistor as noisy as a source of current A with density A^2/Hz (one-sided)."""
+    return _number("current", current) * 4 * BOLTZMANN * kelvin(temp_c) / _number("density", density)
+
+
+def band(ramp_time):
+    """Band (low, high) in Hz in which Si is read for a ramp of ramp_time s.
+
+    Above a few times 1/T_ramp the density rises, because the capacitance at the
+    source node bypasses the degeneration.
+    """
+    high = BAND_FACTOR / _number("ramp_time", ramp_time)
+    if high <= START:
+        raise NoiseError(f"ramp_time = {ramp_time!r} puts the band edge {high:g} Hz below the sweep start")
+    return START, high
+
+
+def band_average(frequencies, density, high, low=None):
+    """Mean of a power density over low to high (Hz), trapezoids over linear frequency."""
+    frequencies = [_number("frequency", value, positive=False) for value in frequencies]
+    density = [_number("density", value, positive=False) for value in density]
+    if any(value < 0 for value in density):
+        raise NoiseError("a power density is negative")
+    if len(frequencies) != len(density):
+        raise NoiseError(f"{len(frequencies)} frequencies against {len(density)} densities")
+    if not frequencies:
+        raise NoiseError("no noise data")
+    for before, after in zip(frequencies, frequencies[1:]):
+        if after <= before:
+            raise NoiseError(f"frequencies do not increase at {before:g} Hz, {after:g} Hz")
+    low = frequencies[0] if low is None else _number("low", low, positive=False)
+    high = _number("high", high, positive=False)
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise NoiseError(f"band {low:g} to {high:g} Hz lies outside the data, "
+                         f"{frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    inside = [index for index, frequency in enumerate(frequencies) if low <= frequency <= high]
+    if len(inside) < 3:
+        raise NoiseError(f"only {len(inside)} points lie in the band {low:g} to {high:g} Hz")
+
+    # Interpolated ends, then the points between them
+    points = [(low, _interpolate(frequencies, density, low))]
+    points += [(frequencies[index], density[index]) for index in inside if low < frequencies[index] < high]
+    points.append((high, _interpolate(frequencies, density, high)))
+    area = sum((f2 - f1) * (s1 + s2) / 2 for (f1, s1), (f2, s2) in zip(points, points[1:]))
+    return area / (high - low)
+
+
+def _interpolate(frequencies, density, frequency):
+    for index in range(len(frequencies) - 1):
+        f1, f2 = frequencies[index], frequencies[index + 1]
+        if f1 <= frequency <= f2:
+            return density[index] + (density[index + 1] - density[index]) * (frequency - f1) / (f2 - f1)
+    return density[-1]
+
+
+# SOURCE NOISE
+
+def source_noise_deck(netlist, header, vota, vdd, sref, output):
+    """Deck text for .noise of the vtc_isrc pair, its DRAMP current as the output.
+
+    SREF is held at sref by an ideal, noiseless amplifier driving PB, and both
+    drains sit at vota. A 1 ohm CCVS turns the DRAMP current into v(out), so the
+    onoise_spectrum that wrdata writes to output, in V/sqrt(Hz), is numerically
+    the one-sided current noise in A/sqrt(Hz). The deck prints the operating
+    current as `current = value` (A).
+    """
+    vdd = _number("vdd", vdd)
+    for name, value in (("vota", vota), ("sref", sref)):
+        if not 0 < _number(name, value) < vdd:
+            raise NoiseError(f"{name} = {value!r} must lie between 0 and vdd = {vdd:g}")
+    for name, value in (("netlist", netlist), ("output", output)):
+        if not str(value) or any(character.isspace() for character in str(value)):
+            raise NoiseError(f"{name} path {str(value)!r} is empty or holds a space")
+
+    return "\n".join([
+        "* vtc_isrc output noise, written by pulden.noise.source_noise_deck",
+        header.strip(),
+        f".include {netlist}",
+        "",
+        "* BENCH",
+        f"VVDD VDD 0 {vdd:g}",
+        "* The noise input needs an AC value, or ngspice 45 aborts the sweep.",
+        f"VSET SREF_SET 0 {sref:.6g} ac 1",
+        f"EPB PB 0 SREF_SET SREF {BENCH_GAIN:g}",
+        f"VDREF DREF 0 {vota:g}",
+        f"VOTA OTA 0 {vota:g}",
+        "VRAMP DRAMP OTA 0",
+        "HOUT OUT 0 VRAMP 1",
+        "xdut VDD PB SREF DREF DRAMP vtc_isrc",
+        "",
+        ".control",
+        "op",
+        "let current = i(vramp)",
+        "print current",
+        f"noise v(out) vset dec {POINTS_PER_DECADE} {START:g} {STOP:g}",
+        "setplot noise1",
+        f"wrdata {output} onoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_noise(path, points=SWEEP_POINTS, stop=STOP):
+    """Frequencies (Hz) and one-sided density (A^2/Hz) from a wrdata file in A/sqrt(Hz).
+
+    Lines that begin with `*` are comments. A file with fewer than points rows,
+    or one that ends below stop Hz, is taken as truncated.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NoiseError(f"no noise output at {path}: {error.strerror}") from error
+
+    frequencies, density = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        fields = line.split()
+        try:
+            frequency, root = (float(field) for field in fields)
+        except ValueError:
+            raise NoiseError(f"{path} line {number} is not a frequency and a density: {line.strip()!r}") from None
+        if not (math.isfinite(frequency) and math.isfinite(root)) or frequency <= 0 or root < 0:
+            raise NoiseError(f"{path} line {number} holds a negative or non-finite value: {line.strip()!r}")
+        if frequencies and frequency <= frequencies[-1]:
+            raise NoiseError(f"{path} line {number}: frequency {frequency:g} Hz does not increase")
+        frequencies.append(frequency)
+        density.append(root * root)
+
+    if len(frequencies) < points:
+        raise NoiseError(f"{path} holds {len(frequencies)} points, the sweep asked for {points}; truncated")
+    if frequencies[-1] < stop * (1 - 1e-6):
+        raise NoiseError(f"{path} stops at {frequencies[-1]:g} Hz, short of {stop:g} Hz; truncated")
+    return frequencies, density
+
+
+def read_source(path, current, ramp_time, temp_c):
+    """Band-averaged Si (A^2/Hz), its band (Hz) and Vcur (V) from one .noise output."""
+    frequencies, density = read_noise(path)
+    low, high = band(ramp_time)
+    average = band_average(frequencies, density, high, low)
+    return {
+        "current": _number("current", current),
+        "density": average,
+        "band": (low, high),
+        "vcur": vcur(current, average, temp_c),
+    }
+
+
+def measure_source(netlist, corner, vota, ramp_time, folder, vdd=None):
+    """Runs .noise of the vtc_isrc netlist at one corner in folder and reads Si and Vcur.
+
+    Returns current (A), density (band-averaged Si, A^2/Hz), band (Hz), vcur (V),
+    the corner's name and the path of the deck.
+    """
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise NoiseError(f"no netlist at {netlist}")
+    vdd = corner.vdd if vdd is None else vdd
+    folder = Path(folder)
+    name = f"source_noise_{corner.name}"
+    output = folder / f"{name}.noise"
+
+    # A stale output of an earlier run must not pass for this one.
+    output.unlink(missing_ok=True)
+
+    deck = source_noise_deck(netlist, corner.header(models_folder()), vota, vdd, SOURCE_FRACTION * vdd, output.name)
+    figures = run_deck(deck, folder, name)
+    if "current" not in figures:
+        raise NoiseError(f"{folder / name}.sp printed no operating current")
+    result = read_source(output, figures["current"], ramp_time, corner.temp)
+    result.update(corner=corner.name, deck=folder / f"{name}.sp")
+    return result

@@ -1,0 +1,215 @@
+from dataclasses import dataclass
+
+from pulden.circuit import Cell, Instance
+from pulden.devices import CapCmim, Nmos, Pmos
+from pulden.layout.channel import Pin, route
+from pulden.layout.guard_ring import RING_WIDTH, ptap_ring
+from pulden.layout.mos import GATE_PAD_LOW, gate_contact_above, mos_pins
+from pulden.layout.placement import Placement, snap
+from pulden.vtc import isrc
+
+PORTS = (
+    "VDD", "VSS", "VIN",
+    "SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_CIN", "SW_CINB", "SW_HOLDB",
+    "PB", "SREF", "CMP_P", "CMP_N",
+    "TOP", "BOT", "GATE", "DRAIN",
+)
+
+
+@dataclass(frozen=True)
+class CoreDevices:
+    pair: isrc.IsrcSizing
+    cs: CapCmim
+    decoupling: CapCmim  # on the replica, CMP_N to VSS
+    mn1: Nmos
+    replica: Nmos
+    sample: Nmos
+    bottom: Nmos
+    level_shift: Nmos
+    diode: Nmos
+    ramp_n: Nmos
+    ramp_p: Pmos
+    input_n: Nmos
+    input_p: Pmos
+    hold: Pmos
+
+
+def schematic(devices):
+    pair = isrc.schematic(devices.pair)
+    instances = (
+        # The reference branch's drain feeds the replica, so both PMOS drains sit at Vota.
+        Instance("ISRC", pair, ("VDD", "PB", "SREF", "CMP_N", "GATE")),
+        Instance("CS", devices.cs, ("TOP", "BOT")),
+        Instance("CREP", devices.decoupling, ("CMP_N", "VSS")),
+        Instance("MN1", devices.mn1, ("DRAIN", "GATE", "VSS", "VSS")),
+        Instance("MREP", devices.replica, ("CMP_N", "CMP_N", "VSS", "VSS")),
+        Instance("MSMP", devices.sample, ("TOP", "SW_SMP", "VIN", "VSS")),
+        Instance("MBOT", devices.bottom, ("BOT", "SW_BOT", "VSS", "VSS")),
+        Instance("MLS", devices.level_shift, ("GATE", "SW_LS", "BOT", "VSS")),
+        Instance("MDIO", devices.diode, ("DRAIN", "SW_DIO", "GATE", "VSS")),
+        Instance("MRN", devices.ramp_n, ("DRAIN", "SW_RAMP", "TOP", "VSS")),
+        Instance("MRP", devices.ramp_p, ("DRAIN", "SW_RAMPB", "TOP", "VDD")),
+        Instance("MCN", devices.input_n, ("CMP_P", "SW_CIN", "DRAIN", "VSS")),
+        Instance("MCP", devices.input_p, ("CMP_P", "SW_CINB", "DRAIN", "VDD")),
+        Instance("MHOLD", devices.hold, ("CMP_P", "SW_HOLDB", "VDD", "VDD")),
+    )
+    return Cell("vtc_core", PORTS, instances)
+
+
+# LAYOUT
+
+NMOS_ROW = ("MREP", "MN1", "MDIO", "MLS", "MBOT", "MSMP", "MRN", "MCN")
+PMOS_ROW = ("MRP", "MCP", "MHOLD")
+DEVICE_GAP = 1.0  # between the actives of the switch row
+RING_CLEARANCE = 1.0  # from the row and its channels to the ptap ring
+WELL_GAP = 2.0  # from the ptap ring to the PMOS devices
+WELL_MARGIN = 0.6  # N-well beyond the PMOS actives
+BUS_PITCH = 1.0  # Metal3 columns that join the channels and the pair's exits
+BUS_GAP = 1.5  # from the pair's exits and from the ring to the columns
+EXIT_CLEARANCE = 1.5  # from the ring's top to the lowest exit of the pair
+CAP_GAP = 3.0  # between the two MIM capacitors
+TAB_REACH = 2.0  # from a plate's edge to its via
+WIRE = 0.3  # Metal3 columns and tabs
+BUS_NETS = ("VDD", "GATE", "CMP_N")
+
+
+def placement(devices, cell=None):
+    cell = cell or schematic(devices)
+    layout = Placement(cell.name)
+    instances = {instance.name: instance for instance in cell.instances}
+
+    # SWITCH ROW
+    sources_drains, gates = [], []
+    x = 0.0
+    for name in NMOS_ROW + PMOS_ROW:
+        if name == PMOS_ROW[0]:
+            nmos_right = x - DEVICE_GAP
+            x = nmos_right + RING_CLEARANCE + RING_WIDTH + WELL_GAP
+            pmos_left = x
+        instance = instances[name]
+        device = instance.device
+        layout.pcell(name, device.pcell, device.pcell_params(), x, 0.0)
+        pins = mos_pins(device, x)
+        sources_drains.append(Pin(instance.net("s"), pins.source_x, 0.3, "Metal1"))
+        sources_drains.append(Pin(instance.net("d"), pins.drain_x, 0.3, "Metal1"))
+        gate_x, gate_y = gate_contact_above(layout, pins, device)
+        gates.append(Pin(instance.net("g"), gate_x, gate_y, "Metal1"))
+        x += pins.length + DEVICE_GAP
+    tap_x = x - DEVICE_GAP + WELL_MARGIN
+    tallest = max(instances[name].device.w for name in NMOS_ROW + PMOS_ROW)
+    tap_height = max(tallest, RING_WIDTH)
+    layout.pcell("well_tap", "ntap1", {"w": f"{RING_WIDTH}u", "l": f"{tap_height}u"}, tap_x, 0.0)
+    sources_drains.append(Pin("VDD", tap_x + RING_WIDTH / 2, 0.3, "Metal1"))
+    layout.rect("NWell", pmos_left - WELL_MARGIN, -WELL_MARGIN, tap_x + RING_WIDTH + WELL_MARGIN,
+                max(tallest - GATE_PAD_LOW, tap_height) + WELL_MARGIN)
+
+    inner_left = snap(-RING_CLEARANCE)
+    inner_right = snap(nmos_right + RING_CLEARANCE)
+    ring_left_x = inner_left - RING_WIDTH / 2
+    ring_right_x = inner_right + RING_WIDTH / 2
+
+    # CAPACITORS AND BUS COLUMNS
+    # The capacitors sit below the ring and reach the source-drain channel on Metal3 tabs.
+    cs_x = inner_left - RING_WIDTH
+    decoupling_x = cs_x + devices.cs.w + CAP_GAP
+    tabs = {
+        "TOP": cs_x + devices.cs.w * 0.25,
+        "BOT": cs_x + devices.cs.w * 0.75,
+        "CMP_N": decoupling_x + devices.decoupling.w * 0.25,
+        "VSS": decoupling_x + devices.decoupling.w * 0.75,
+    }
+    bus_right = inner_left - RING_WIDTH - BUS_GAP
+    columns = {net: snap(bus_right - index * BUS_PITCH) for index, net in enumerate(BUS_NETS)}
+
+    lower_extend = {"VSS": (ring_left_x, max(ring_right_x, tabs["VSS"]))}
+    for net, x_tab in tabs.items():
+        low, high = lower_extend.get(net, (x_tab, x_tab))
+        lower_extend[net] = (min(low, x_tab), max(high, x_tab))
+    for net in BUS_NETS:
+        low, high = lower_extend.get(net, (columns[net], columns[net]))
+        lower_extend[net] = (min(low, columns[net]), high)
+    upper_extend = {net: (columns[net], columns[net]) for net in ("GATE", "CMP_N")}
+
+    # CHANNELS
+    lower, lowest = route(layout, sources_drains, -1.0, lower_extend)
+    upper, highest = route(layout, gates, tallest - GATE_PAD_LOW + 0.6, upper_extend, direction=1)
+
+    # RING
+    inner_bottom = snap(lowest - RING_CLEARANCE)
+    inner_top = snap(highest + RING_CLEARANCE)
+    outer = ptap_ring(layout, inner_left, inner_bottom, inner_right, inner_top)
+    for x_ring in (ring_left_x, ring_right_x):
+        layout.via("Metal1", "Metal2", x_ring, lower["VSS"][0])
+
+    # CAPACITORS
+    plate_top = outer[1] - TAB_REACH - 1.5
+    for name, device, x_cap, top_net, bottom_net in (
+            ("CS", devices.cs, cs_x, "TOP", "BOT"),
+            ("CREP", devices.decoupling, decoupling_x, "CMP_N", "VSS")):
+        y_cap = plate_top - device.l
+        layout.pcell(name, device.pcell, device.pcell_params(), x_cap, y_cap)
+        _top_plate_tab(layout, tabs[top_net], plate_top, lower[top_net][0])
+        _bottom_plate_tab(layout, tabs[bottom_net], plate_top, lower[bottom_net][0])
+
+    # PAIR
+    pair = isrc.placement(devices.pair)
+    pair_box = pair.bbox()
+    exit_bottom = min(port["box"][1] for port in pair.ports.values())
+    dx = bus_right - (len(BUS_NETS) - 1) * BUS_PITCH - BUS_GAP - pair_box[2]
+    dy = outer[3] + EXIT_CLEARANCE - exit_bottom
+    exits = layout.place(pair, dx, dy, "ISRC")
+    joined = {"VDD": "VDD", "GATE": "DRAMP", "CMP_N": "DREF"}
+
+    # BUS
+    for net, x_column in columns.items():
+        box = exits[joined[net]]["box"]
+        y_exit = (box[1] + box[3]) / 2
+        layout.rect("Metal2", box[0], box[1], x_column + 0.145, box[3])
+        points = [y_exit, lower[net][0]] + ([upper[net][0]] if net in upper else [])
+        layout.rect("Metal3", x_column - WIRE / 2, min(points) - 0.1, x_column + WIRE / 2, max(points) + 0.1)
+        for y in points:
+            layout.via("Metal2", "Metal3", x_column, y)
+
+    # LABELS
+    for net in ("VIN", "TOP", "BOT", "GATE", "DRAIN", "CMP_P", "CMP_N", "VDD"):
+        y, low, high = lower[net]
+        layout.label("Metal2", net, (low + high) / 2, y)
+    for net in PORTS:
+        if net.startswith("SW_"):
+            y, low, high = upper[net]
+            layout.label("Metal2", net, (low + high) / 2, y)
+    for net in ("PB", "SREF"):
+        box = exits[net]["box"]
+        layout.label("Metal2", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    layout.label("Metal1", "VSS", ring_right_x, (inner_bottom + inner_top) / 2)
+
+    # ORIGIN
+    left = min(dx, cs_x - 0.6)
+    bottom = min(dy, plate_top - max(devices.cs.l, devices.decoupling.l) - 0.6)
+    layout.shift(-left, -bottom)
+    return layout
+
+
+def _top_plate_tab(layout, x, plate_top, track_y):
+    """TopMetal1 from the top plate over the plate's edge to a via stack, then Metal3 to the track."""
+    via_y = plate_top + TAB_REACH
+    layout.rect("TopMetal1", x - 0.82, plate_top - 1.5, x + 0.82, via_y + 0.82)
+    layout.via("Metal3", "TopMetal1", x, via_y)
+    _metal4_pad(layout, x, via_y)
+    layout.rect("Metal3", x - WIRE / 2, via_y, x + WIRE / 2, track_y)
+    layout.via("Metal2", "Metal3", x, track_y)
+
+
+def _bottom_plate_tab(layout, x, plate_top, track_y):
+    """Metal5 from the bottom plate to a via stack, then Metal3 to the track."""
+    via_y = plate_top + TAB_REACH
+    layout.rect("Metal5", x - WIRE, plate_top, x + WIRE, via_y + 0.2)
+    layout.via("Metal3", "Metal5", x, via_y)
+    _metal4_pad(layout, x, via_y)
+    layout.rect("Metal3", x - WIRE / 2, via_y, x + WIRE / 2, track_y)
+    layout.via("Metal2", "Metal3", x, track_y)
+
+
+def _metal4_pad(layout, x, y):
+    """The via stack's own Metal4 is below the minimum area (M4.d)."""
+    layout.rect("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)

@@ -1,0 +1,393 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pulden import noise
+from pulden.devices import CapCmim, DeviceError, Nmos, Pmos
+from pulden.vtc import core, isrc
+from pulden.writers.spice import write_spice
+
+
+@dataclass(frozen=True)
+class Targets:
+    """Pulden's design targets for the VTC, set inside the specification's rows."""
+    noise: float = 190e-6  # V rms at the end of a full-scale slope
+    comparator_share: float = 125e-6  # V rms, comparator with the replica
+    replica_share: float = 80e-6  # V rms of the replica node, inside the comparator's share
+    replica_noise_factor: float = 0.75  # replica node noise in units of kT/C, diode in weak inversion plus its source
+    bits: int = 9
+    span: float = 0.5  # V, full-scale input
+    ramp: float = 0.72e-6  # s, nominal full-scale ramp
+    track: float = 0.6e-6  # s, SMP fall after EN rise
+    level_shift: float = 0.1e-6  # s
+    amplifier_floor: float = 0.2  # V, lowest output of the reference amplifier
+    vota_floor: float = 0.15  # V, lowest Vota over the corners
+    saturation_margin: float = 0.05  # V, ramp PMOS source-drain beyond its vdsat
+    switch_drop: float = 0.01  # V, largest drop of the ramp current across a closed switch
+    sample_time_constants: float = 10.0  # within the track time
+    settle_time_constants: float = 7.0  # 0.1%, within the level shift
+
+
+CS_STEP = 0.2  # um, side of the square capacitors
+CS_START = 19.0  # um, first trial side (0.55 pF)
+MN1_L = 2.0  # um
+MN1_W_STEP = 0.1
+MN1_W_RANGE = (0.3, 10.0)
+SWITCH_L = 0.13
+SWITCH_W = 0.3  # smallest switch with a contact across its width
+SWITCH_W_STEP = 0.1
+SIZING_ITERATIONS = 12
+GATE_CORNER = "ss_0"  # the gate-line and saturation checks
+
+
+@dataclass(frozen=True)
+class Check:
+    name: str
+    corner: str
+    value: float
+    limit: float
+    sense: str  # "max" or "min"
+
+    @property
+    def met(self):
+        return self.value <= self.limit if self.sense == "max" else self.value >= self.limit
+
+    def as_dict(self):
+        return {"name": self.name, "corner": self.corner, "value": self.value,
+                "limit": self.limit, "sense": self.sense, "met": self.met}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Trial:
+    """One sampling capacitor with the pair, MN1 and the source noise that follow from it."""
+    cs: CapCmim
+    pair: object
+    currents: dict
+    mn1: Nmos
+    votas: dict
+    sources: dict
+    needed: dict  # nominal capacitance that meets the target at each corner
+
+    @property
+    def worst_corner(self):
+        return worst(self.needed)[0]
+
+    @property
+    def capacitance(self):
+        return worst(self.needed)[1]
+
+    @property
+    def meets(self):
+        return self.cs.capacitance >= self.capacitance
+
+
+@dataclass(frozen=True)
+class VtcSizing:
+    devices: core.CoreDevices
+    targets: Targets
+    corners: dict  # name: figures at that corner
+    worst_corner: str
+    checks: tuple = field(default_factory=tuple)
+
+    @property
+    def misses(self):
+        return [check for check in self.checks if not check.met]
+
+
+def square_cap(side):
+    return CapCmim(w=side, l=side)
+
+
+def smallest_square(capacitance, start=CS_STEP * 6):
+    """Smallest square cap_cmim on the CS_STEP grid holding at least capacitance F."""
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or not (
+            math.isfinite(capacitance) and capacitance > 0):
+        raise DeviceError(f"capacitance = {capacitance!r} must be a positive number of F")
+    # area term alone gives an upper estimate of the side
+    side = math.ceil(math.sqrt(capacitance / 1.5e-3) * 1e6 / CS_STEP) * CS_STEP
+    side = max(side, start)
+    while side - CS_STEP >= start and square_cap(round(side - CS_STEP, 3)).capacitance >= capacitance:
+        side -= CS_STEP
+    return square_cap(round(side, 3))
+
+
+def worst(values):
+    """Name and value of the largest entry of {name: value}; ties go to the first name."""
+    if not values:
+        raise ValueError("no corner values to pick a worst from")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+# DEVICE RULES
+
+def size_mn1(tables, currents, targets):
+    """Widest MN1 of length MN1_L whose diode voltage stays above the floor at every corner."""
+    def lowest(width):
+        return min(tables.nmos_vgs(name, current, width, MN1_L) for name, current in currents.items())
+
+    steps = range(round(MN1_W_RANGE[1] / MN1_W_STEP), round(MN1_W_RANGE[0] / MN1_W_STEP) - 1, -1)
+    for step in steps:
+        width = round(step * MN1_W_STEP, 3)
+        if lowest(width) >= targets.vota_floor:
+            return Nmos(w=width, l=MN1_L)
+    return Nmos(w=MN1_W_RANGE[0], l=MN1_L)
+
+
+def _switch_width(resistance_of, limit):
+    """Smallest switch width on the grid whose resistance meets limit (ohm), or the widest tried."""
+    width = SWITCH_W
+    while width <= 10.0:
+        if resistance_of(width) <= limit:
+            return width
+        width = round(width + SWITCH_W_STEP, 3)
+    return round(width - SWITCH_W_STEP, 3)
+
+
+def _parallel(first, second):
+    return first * second / (first + second)
+
+
+# SIZING
+
+def size_vtc(corners, tables, source_noise, targets=Targets()):
+    """Sizes the sample-and-ramp core from the noise bound and the device tables.
+
+    corners: the specification's Corner objects. tables: characterised device
+    tables. source_noise(corner, pair, vota) runs .noise of the degenerated
+    source and returns a dict with density (A^2/Hz), band (Hz), current (A) and
+    vcur (V). A missed target is returned among the checks, never raised.
+    """
+    names = [corner.name for corner in corners]
+    missing = [name for name in names if name not in tables.corners]
+    if missing:
+        raise ValueError(f"the device tables lack the corners {', '.join(missing)}")
+    vdd = corners[0].vdd
+    vin = targets.span
+
+    def evaluate(cs):
+        pair = isrc.size_isrc(cs=cs.capacitance, ramp_time=targets.ramp, vdd=vdd)
+        currents = {c.name: _corner_current(pair, tables, c) for c in corners}
+        mn1 = size_mn1(tables, currents, targets)
+        votas = {name: tables.nmos_vgs(name, current, mn1.w, mn1.l) for name, current in currents.items()}
+        sources = {c.name: source_noise(c, pair, votas[c.name]) for c in corners}
+        needed = {
+            c.name: noise.capacitance_for(targets.noise, c.temp, vin, sources[c.name]["vcur"])
+            / tables.cmim_ratio(c.name)
+            for c in corners
+        }
+        return Trial(cs, pair, currents, mn1, votas, sources, needed)
+
+    # A larger Cs lowers R and moves the rppd bypass out of the band, so Vcur grows with Cs.
+    # The drawn Cs is the smallest side on the grid that meets its own bound; it is found by
+    # bisection between a side that misses and one that meets.
+    trial = evaluate(square_cap(CS_START))
+    missing_side, meeting = None, None
+    for _ in range(SIZING_ITERATIONS):
+        if trial.meets:
+            meeting = trial
+            if missing_side is None:
+                missing_side = CS_STEP * 5
+        else:
+            missing_side = trial.cs.w
+            if meeting is None:
+                trial = evaluate(smallest_square(trial.capacitance))
+                continue
+        if round(meeting.cs.w - missing_side, 3) <= CS_STEP:
+            break
+        steps = round((meeting.cs.w - missing_side) / CS_STEP)
+        trial = evaluate(square_cap(round(missing_side + steps // 2 * CS_STEP, 3)))
+    else:
+        raise SizingError(f"no sampling capacitor found in {SIZING_ITERATIONS} trials")
+    cs, pair, currents, mn1, votas, sources = (meeting.cs, meeting.pair, meeting.currents, meeting.mn1,
+                                               meeting.votas, meeting.sources)
+    worst_corner = meeting.worst_corner
+
+    # REPLICA AND ITS DECOUPLING
+    replica = mn1
+    replica_needed = {
+        c.name: targets.replica_noise_factor * noise.BOLTZMANN * noise.kelvin(c.temp)
+        / targets.replica_share ** 2 / tables.cmim_ratio(c.name)
+        for c in corners
+    }
+    decoupling = smallest_square(worst(replica_needed)[1])
+
+    # SWITCHES
+    gate = GATE_CORNER
+    cs_gate = cs.capacitance * tables.cmim_ratio(gate)
+    sample_limit = targets.track / targets.sample_time_constants / cs_gate
+
+    def sample_pair(width):
+        return (tables.ron("nmos", gate, width, SWITCH_L, vdd, vin)
+                + tables.ron("nmos", gate, width, SWITCH_L, vdd, 0.0))
+
+    sample_w = _switch_width(sample_pair, sample_limit)
+    sample = Nmos(w=sample_w, l=SWITCH_L)
+    bottom = Nmos(w=sample_w, l=SWITCH_L)
+    level_shift = Nmos(w=SWITCH_W, l=SWITCH_L)
+    diode = Nmos(w=SWITCH_W, l=SWITCH_L)
+    # The ramp switch carries the ramp current from Vota to Vota + Vin.
+    vota_gate = votas[gate]
+    levels = (vota_gate, vota_gate + vin / 2, min(vota_gate + vin, vdd))
+
+    def ramp_drop(width):
+        return currents[gate] * max(
+            _parallel(tables.ron("nmos", gate, width, SWITCH_L, vdd, level),
+                      tables.ron("pmos", gate, width, SWITCH_L, 0.0, level))
+            for level in levels)
+
+    ramp_w = _switch_width(ramp_drop, targets.switch_drop)
+    ramp_n = Nmos(w=ramp_w, l=SWITCH_L)
+    ramp_p = Pmos(w=ramp_w, l=SWITCH_L)
+    input_n = Nmos(w=SWITCH_W, l=SWITCH_L)
+    input_p = Pmos(w=SWITCH_W, l=SWITCH_L)
+    hold = Pmos(w=SWITCH_W, l=SWITCH_L)
+
+    devices = core.CoreDevices(
+        pair=pair, cs=cs, decoupling=decoupling, mn1=mn1, replica=replica,
+        sample=sample, bottom=bottom, level_shift=level_shift, diode=diode,
+        ramp_n=ramp_n, ramp_p=ramp_p, input_n=input_n, input_p=input_p, hold=hold,
+    )
+
+    # FIGURES AND CHECKS
+    figures = {}
+    checks = []
+    for c in corners:
+        name = c.name
+        current = currents[name]
+        capacitance = cs.capacitance * tables.cmim_ratio(name)
+        vcur = sources[name]["vcur"]
+        sigma = noise.bound(capacitance, c.temp, vin, vcur)
+        density = current / (2 * pair.finger.w * 1e-6)
+        pmos = tables.pmos_pair(name, density, _clamp(votas[name], 0.2, 0.4))
+        source = vdd * isrc.SOURCE_FRACTION
+        figures[name] = {
+            "temp_c": c.temp,
+            "current_a": current,
+            "resistance_ohm": pair.unit_resistance * tables.rppd_ratio(name),
+            "cs_f": capacitance,
+            "ramp_s": capacitance * vin / current,
+            "vota_v": votas[name],
+            "vcur_v": vcur,
+            "band_hz": list(sources[name]["band"]),
+            "si_a2_per_hz": sources[name]["density"],
+            "bound_v": sigma,
+            "gate_line_v": source - pmos["vsg"],
+            "pmos_vsd_v": source - votas[name],
+            "pmos_vdsat_v": pmos["vdsat"],
+        }
+        checks.append(Check("vota_floor", name, votas[name], targets.vota_floor, "min"))
+        replica_noise = math.sqrt(targets.replica_noise_factor * noise.BOLTZMANN * noise.kelvin(c.temp)
+                                  / (decoupling.capacitance * tables.cmim_ratio(name)))
+        checks.append(Check("replica_noise", name, replica_noise, targets.replica_share, "max"))
+
+    checks += noise_checks(cs, corners, tables, sources, targets)
+    edge = math.hypot(targets.noise, targets.comparator_share)
+    checks.append(Check("edge_target", "all", edge, noise.quantisation_noise(targets.bits, targets.span), "max"))
+
+    checks += gate_line_checks(figures[gate], gate, targets)
+
+    # switches at ss 0 C
+    checks.append(Check("sample_time_constant", gate, sample_pair(sample.w) * cs_gate,
+                        targets.track / targets.sample_time_constants, "max"))
+    vota = votas[gate]
+    current = currents[gate]
+    level_shift_ron = tables.ron("nmos", gate, level_shift.w, SWITCH_L, vdd, vota)
+    checks.append(Check("level_shift_settling", gate, level_shift_ron * cs_gate * targets.settle_time_constants,
+                        targets.level_shift, "max"))
+    checks.append(Check("diode_switch_drop", gate,
+                        current * tables.ron("nmos", gate, diode.w, SWITCH_L, vdd, vota), targets.switch_drop, "max"))
+    checks.append(Check("ramp_switch_drop", gate, ramp_drop(ramp_w), targets.switch_drop, "max"))
+
+    return VtcSizing(devices, targets, figures, worst_corner, tuple(checks))
+
+
+def noise_checks(cs, corners, tables, sources, targets):
+    """The bound with the drawn Cs against the noise target at every corner."""
+    return [
+        Check("noise_bound", c.name,
+              noise.bound(cs.capacitance * tables.cmim_ratio(c.name), c.temp, targets.span, sources[c.name]["vcur"]),
+              targets.noise, "max")
+        for c in corners
+    ]
+
+
+def gate_line_checks(figures, corner, targets):
+    """Gate line above the amplifier's floor, ramp PMOS saturated with its drain at Vota."""
+    return [
+        Check("gate_line", corner, figures["gate_line_v"], targets.amplifier_floor, "min"),
+        Check("ramp_pmos_saturation", corner, figures["pmos_vsd_v"],
+              figures["pmos_vdsat_v"] + targets.saturation_margin, "min"),
+    ]
+
+
+def _clamp(value, low, high):
+    return min(max(value, low), high)
+
+
+def _corner_current(pair, tables, corner):
+    """Ramp current with SREF held at its fraction of VDD and the corner's rppd."""
+    return corner.vdd * (1 - isrc.SOURCE_FRACTION) / (pair.unit_resistance * tables.rppd_ratio(corner.name))
+
+
+def source_noise_runner(folder):
+    """A source_noise callable that writes the pair's netlist and runs .noise in folder."""
+    folder = Path(folder)
+
+    def run(corner, pair, vota):
+        netlist = folder / "vtc_isrc.spice"
+        write_spice(isrc.schematic(pair), netlist, source="pulden.vtc.size for the source's .noise")
+        return noise.measure_source(netlist, corner, vota, pair.ramp_time, folder / corner.name)
+
+    return run
+
+
+# PREDICTION
+
+def prediction(sizing, limits):
+    devices = sizing.devices
+    targets = sizing.targets
+    worst_corner = sizing.corners[sizing.worst_corner]
+    return {
+        "generator": "python3 -m pulden build (pulden.vtc.size)",
+        "limits": str(limits),
+        "targets": {
+            "noise_uv": targets.noise * 1e6,
+            "comparator_share_uv": targets.comparator_share * 1e6,
+            "edge_target_uv": math.hypot(targets.noise, targets.comparator_share) * 1e6,
+            "quantisation_uv": noise.quantisation_noise(targets.bits, targets.span) * 1e6,
+            "replica_share_uv": targets.replica_share * 1e6,
+            "full_scale_v": targets.span,
+            "nominal_ramp_s": targets.ramp,
+        },
+        "bound": {
+            "corner": sizing.worst_corner,
+            "vin_v": targets.span,
+            "cs_f": worst_corner["cs_f"],
+            "vcur_v": worst_corner["vcur_v"],
+            "band_hz": worst_corner["band_hz"],
+            "si_a2_per_hz": worst_corner["si_a2_per_hz"],
+            "sigma_uv": worst_corner["bound_v"] * 1e6,
+        },
+        "corners": sizing.corners,
+        "devices": {
+            name: getattr(devices, name).spice_params()
+            for name in ("cs", "decoupling", "mn1", "replica", "sample", "bottom", "level_shift",
+                         "diode", "ramp_n", "ramp_p", "input_n", "input_p", "hold")
+        } | {
+            "pair_finger": devices.pair.finger.spice_params(),
+            "pair_section": devices.pair.section.spice_params(),
+            "pair_unit_ohm": devices.pair.unit_resistance,
+            "cs_nominal_f": devices.cs.capacitance,
+            "decoupling_nominal_f": devices.decoupling.capacitance,
+            "rppd_area_um2": devices.pair.rppd_area_um2,
+        },
+        "checks": [check.as_dict() for check in sizing.checks],
+        "misses": [f"{check.name} at {check.corner}: {check.value:.4g} against {check.sense} {check.limit:.4g}"
+                   for check in sizing.misses],
+    }
+

@@ -1,0 +1,133 @@
+import math
+import unittest
+
+from pulden.corners import Corner
+from pulden.noise import BOLTZMANN
+from pulden.vtc import size
+from pulden.vtc.size import Targets, gate_line_checks, noise_checks, size_vtc, smallest_square, worst
+
+HOT = Corner("hot", "ff", 1.2, 85.0, "bcs", "bcs")
+COLD = Corner("ss_0", "ss", 1.2, 0.0, "wcs", "wcs")
+
+
+class FakeTables:
+    """Device tables with plain formulas: a diode of 0.2 V, switches of 10 kohm per um."""
+
+    def __init__(self, cmim=None, rppd=None, vsg=0.45, vdsat=0.1):
+        self.cmim = cmim or {"hot": 0.9, "ss_0": 1.1}
+        self.rppd = rppd or {"hot": 0.9, "ss_0": 1.1}
+        self.vsg = vsg
+        self.vdsat = vdsat
+        self.corners = tuple(self.cmim)
+
+    def nmos_vgs(self, corner, current, w, l):
+        return 0.2 + 0.03 * math.log10(current / w * 1e6)
+
+    def ron(self, kind, corner, w, l, vg, vs):
+        return 1e4 / w
+
+    def pmos_pair(self, corner, density, vd):
+        return {"vsg": self.vsg, "gm": 1e-5, "gds": 1e-8, "vdsat": self.vdsat}
+
+    def cmim_ratio(self, corner):
+        return self.cmim[corner]
+
+    def rppd_ratio(self, corner):
+        return self.rppd[corner]
+
+
+def fixed_source(vcurs):
+    def run(corner, pair, vota):
+        return {"vcur": vcurs[corner.name], "density": 1e-26, "band": (1e3, 4e6), "current": pair.current}
+    return run
+
+
+def hand_cs(sigma, temp_c, vin, vcur, ratio):
+    """kT/C (1 + 2 Vin/Vcur) = sigma^2, solved for the drawn (nominal) C."""
+    return BOLTZMANN * (temp_c + 273.15) * (1 + 2 * vin / vcur) / sigma ** 2 / ratio
+
+
+class WorstCornerTest(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        self.assertEqual(worst({"a": 1.0, "b": 2.0}), ("b", 2.0))
+        self.assertEqual(worst({"b": 2.0, "a": 1.0}), ("b", 2.0))
+        with self.assertRaises(ValueError):
+            worst({})
+
+    def test_size_vtc_picks_the_worse_corner_either_way(self):
+        tables = FakeTables(cmim={"hot": 1.0, "ss_0": 1.0}, rppd={"hot": 1.0, "ss_0": 1.0})
+        for noisy, quiet in (("hot", "ss_0"), ("ss_0", "hot")):
+            with self.subTest(noisy=noisy):
+                vcurs = {noisy: 0.2, quiet: 0.4}
+                sizing = size_vtc((HOT, COLD), tables, fixed_source(vcurs))
+                self.assertEqual(sizing.worst_corner, noisy)
+
+
+class CapacitorTest(unittest.TestCase):
+    def test_cs_against_hand_value(self):
+        # Vcur 0.35 V at 85 C with the MIM 10% low gives 0.587 pF drawn for 190 uV.
+        tables = FakeTables()
+        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+        wanted = hand_cs(190e-6, 85.0, 0.5, 0.35, 0.9)
+        self.assertAlmostEqual(wanted * 1e12, 0.587, places=3)
+        drawn = sizing.devices.cs.capacitance
+        self.assertGreaterEqual(drawn, wanted)
+        self.assertLess(drawn, wanted * 1.03)
+        self.assertEqual(sizing.worst_corner, "hot")
+
+    def test_noise_check_one_step_below_the_drawn_cs(self):
+        tables = FakeTables()
+        sources = {"hot": {"vcur": 0.35}, "ss_0": {"vcur": 0.6}}
+        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+        drawn = sizing.devices.cs
+        smaller = size.square_cap(round(drawn.w - size.CS_STEP, 3))
+        drawn_checks = noise_checks(drawn, (HOT, COLD), tables, sources, Targets())
+        smaller_checks = noise_checks(smaller, (HOT, COLD), tables, sources, Targets())
+        self.assertTrue(all(check.met for check in drawn_checks))
+        self.assertEqual([check.corner for check in smaller_checks if not check.met], ["hot"])
+
+    def test_smallest_square(self):
+        cap = smallest_square(0.5e-12)
+        self.assertGreaterEqual(cap.capacitance, 0.5e-12)
+        self.assertLess(size.square_cap(round(cap.w - size.CS_STEP, 3)).capacitance, 0.5e-12)
+        for bad in (0, -1e-12, float("nan"), "1p"):
+            with self.assertRaises(ValueError):
+                smallest_square(bad)
+
+
+class GateLineTest(unittest.TestCase):
+    def figures(self, gate_line, vsd=0.55, vdsat=0.1):
+        return {"gate_line_v": gate_line, "pmos_vsd_v": vsd, "pmos_vdsat_v": vdsat}
+
+    def test_just_past_the_floor(self):
+        targets = Targets()
+        below, above = (gate_line_checks(self.figures(targets.amplifier_floor + step), "ss_0", targets)[0]
+                        for step in (-0.001, 0.001))
+        self.assertFalse(below.met)
+        self.assertTrue(above.met)
+
+    def test_saturation_just_past_its_margin(self):
+        targets = Targets()
+        limit = 0.1 + targets.saturation_margin
+        short, enough = (gate_line_checks(self.figures(0.3, vsd=limit + step), "ss_0", targets)[1]
+                         for step in (-0.001, 0.001))
+        self.assertFalse(short.met)
+        self.assertTrue(enough.met)
+
+    def test_a_miss_is_returned_not_raised(self):
+        # 0.8 V at the source and a 0.65 V Vsg leave the gate line at 0.15 V.
+        tables = FakeTables(vsg=0.65)
+        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+        missed = [check.name for check in sizing.misses]
+        self.assertIn("gate_line", missed)
+        report = size.prediction(sizing, "limits")
+        self.assertTrue(any(text.startswith("gate_line at ss_0") for text in report["misses"]))
+
+    def test_missing_corner_in_tables_fails(self):
+        tables = FakeTables(cmim={"hot": 0.9}, rppd={"hot": 0.9})
+        with self.assertRaisesRegex(ValueError, "ss_0"):
+            size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+
+
+if __name__ == "__main__":
+    unittest.main()
