@@ -38,9 +38,10 @@ VIN vin 0 PWL(0 {level(0)}
 + {12*period} {level(11)} {12*period+1n} {level(12)})
 
 * PHASES
-VLS sw_ls 0 PULSE({vdd} 0 10n 1n 1n 529n {period})
-VBOT sw_bot 0 PULSE(0 {vdd} 20n 1n 1n 499n {period})
-VSMP sw_smp 0 PULSE(0 {vdd} 20n 1n 1n 509n {period})
+* The first period starts in track, so the operating point has no floating plate.
+VLS sw_ls 0 PULSE(0 {vdd} 539n 1n 1n {period-531n} {period})
+VBOT sw_bot 0 PULSE({vdd} 0 519n 1n 1n {period-501n} {period})
+VSMP sw_smp 0 PULSE({vdd} 0 529n 1n 1n {period-511n} {period})
 VDIO sw_dio 0 PWL(0 {vdd}
 + {tstart(0)-10n} {vdd} {tstart(0)-9n} 0 {tstop(0)+5n} 0 {tstop(0)+6n} {vdd}
 + {tstart(1)-10n} {vdd} {tstart(1)-9n} 0 {tstop(1)+5n} 0 {tstop(1)+6n} {vdd}
