@@ -248,8 +248,9 @@ finding.
      - Covered by
    * - A\. Vota replica fed by the reference branch
      - In the plan a third degenerated copy of the ramp source feeds the
-       replica. It costs a third rppd unit (about 1,300 um2 at 0.59 pF) and
-       leaves the reference drain at a voltage unlike the ramp drain.
+       replica. It costs a third rppd unit (the two units of the drawn pair
+       take 2,471 um2 with their dummies, from ``python3 -m pulden build``)
+       and leaves the reference drain at a voltage unlike the ramp drain.
      - Low, a design choice
      - The reference drain (DREF) joins the replica diode (CMP_N), so the
        matched reference current flows into the replica and both pair drains
@@ -281,3 +282,17 @@ finding.
      - drc of ``vtc_isrc``, and ``tests/test_isrc.py`` (row order and
        centroid, unit resistance from ngspice ``.op`` within 2% of the hand
        value).
+   * - D\. Vcur read below 3/T_ramp
+     - The plan assumed Vcur near 0.35 V and Cs near 0.55 pF. Averaged from
+       1 kHz to 3/T_ramp, the source's ``.noise`` density gives 0.20 to
+       0.22 V, because the rppd body capacitance already lifts the density
+       below 4 MHz, and 0.55 pF then misses the 190 uV target at ff 85 C.
+     - Medium
+     - ``size_vtc`` finds Cs by bisection, with the pair re-sized and its
+       ``.noise`` run again at each trial, since a larger Cs shortens R and
+       moves the bypass up. It draws 0.8535 pF with Vcur = 0.217 V at
+       ff 85 C (``build/vtc/prediction.json``).
+     - ``tests/test_vtc_size.py`` (the noise check one grid step below the
+       drawn Cs) and ``tests/test_noise.py``, whose expected failure records
+       Vcur below the plan's 0.25 V. The noise row is not built yet, open in
+       the pending list.

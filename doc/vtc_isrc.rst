@@ -2,31 +2,31 @@ Current-source pair (vtc_isrc)
 ==============================
 
 The pair sets the ramp current of the VTC. A reference PMOS with an rppd unit R
-from VDD to its source is held by the reference amplifier at SREF = VDD/2, so it
-carries VDD/(2R). The ramp PMOS and its own unit R are matched copies on the same
-gate line PB, so the ramp current follows the reference and the full-scale ramp
-time follows R times Cs alone. The amplifier, the divider and the ramp switch
-are not part of this cell.
+from VDD to its source is held by the reference amplifier at SREF = 2/3 VDD, so
+it carries VDD/(3R). The ramp PMOS and its own unit R are matched copies on the
+same gate line PB, so the ramp current follows the reference and the full-scale
+ramp time follows R times Cs alone. In ``vtc_core`` the reference drain feeds
+the Vota replica, so both drains sit at Vota. The amplifier, the divider and the
+ramp switch are not part of this cell.
 
 Sizing
 ------
 
 ``size_isrc(cs, ramp_time, vdd)`` takes the sampling capacitor and the nominal
 full-scale ramp and returns the devices. The current is I = Cs x 0.5 V /
-ramp_time and the unit is R = 0.6 V / I.
+ramp_time and the unit is R = 0.4 V / I. ``size_vtc`` calls it with the Cs that
+the noise bound gives.
 
 * Each unit is four equal rppd sections in series. A section has an even number
   of segments, so both of its ends face the routing channel, and its segment
   length is solved on the 5 nm grid from the kit's rppd model.
 * Each branch is two PMOS fingers of 4 um length. The finger width follows the
-  current at 48 nA per um, which keeps Vsg near 0.52 V at ss 0 C so that PB
-  stays above ground, and is held between 2 and 10 um.
+  current at 48 nA per um and is held between 2 and 10 um. At the drawn Cs the
+  fingers reach 10 um, so each branch has 80 um2 of gate against 63 um2 at
+  0.55 pF, and the gate line stays at 0.32 V at ss 0 C.
 
-A larger capacitor from the noise bound gives a proportionally larger current,
-shorter resistor sections and wider fingers without other changes.
-
-Figures at the nominal Cs = 0.55 pF and 0.72 us, from ``python3 -m pulden
-build`` (``build/vtc_isrc/sizing.json``):
+Figures at the drawn Cs = 0.8535 pF and 0.72 us, from ``python3 -m pulden
+build`` (``build/vtc_isrc/sizing.json`` and ``build/vtc/prediction.json``):
 
 .. list-table::
    :header-rows: 1
@@ -34,26 +34,28 @@ build`` (``build/vtc_isrc/sizing.json``):
    * - Quantity
      - Value
    * - Ramp current
-     - 0.3819 uA
+     - 0.5927 uA
    * - Unit resistance, drawn (wanted)
-     - 1.5709 Mohm (1.5709 Mohm)
+     - 0.6749 Mohm (0.6749 Mohm)
    * - Resistor section
-     - w = 0.5 um, l = 96 um, b = 7
+     - w = 0.5 um, l = 82.45 um, b = 3
    * - PMOS finger
-     - w = 7.9 um, l = 4 um, two per branch
+     - w = 10 um, l = 4 um, two per branch
    * - rppd area with dummies
-     - 4,965 um2
+     - 2,471 um2
+   * - Gate line at ss 0 C, from the device tables
+     - 0.316 V
 
 Operating point
 ---------------
 
-``tests/test_isrc.py`` writes the netlist and runs ngspice ``.op`` at tt, 27 C
-with an ideal loop holding SREF at 0.6 V and the drains at 0.2 to 0.4 V. The
-unit resistance from that run is 1.5710 Mohm, within 2% of the hand value
-(squares at 260 ohm plus two heads of 35e-6 ohm m / w). The ramp current equals
-the reference current within 0.03% at a 0.2 V drain and within 0.05% at 0.4 V,
-so both PMOS are saturated over the drain range of the ramp. No other corner and
-no mismatch has been simulated for the pair on its own.
+``tests/test_isrc.py`` writes the netlist of ``size_isrc()`` at 0.55 pF and runs
+ngspice ``.op`` at tt, 27 C with an ideal loop holding SREF at 0.8 V and the
+drains at 0.2 to 0.4 V. It requires the unit resistance within 2% of the hand
+value (squares at 260 ohm plus two heads of 35e-6 ohm m / w), the reference
+current within 1% of the sizing and the ramp current within 0.2% of the
+reference at both drain voltages. The pair at the drawn size is simulated at
+six corners only inside ``vtc_core``, by the core_ramp bench.
 
 Layout
 ------
@@ -77,8 +79,9 @@ resistor ends meet in a channel of Metal2 tracks between the rows, reached in
 Metal1 from the PMOS and in Metal3 from the resistors. The drains run in two
 Metal2 tracks above the PMOS row. Every port is labelled on metal in the top
 cell, and the well's lower left corner is the cell's origin, so the GDS and the
-LEF share coordinates.
+LEF share coordinates. PB, SREF, DREF, DRAMP and VDD leave the ring to the right
+on Metal2, where ``vtc_core`` meets them.
 
-From ``signoff run signoff/vtc.toml``: the kit's DRC deck finds no violation,
-LVS matches 16 devices and 5 ports, the cell measures 6,570 um2 and its
-extracted wiring holds 505.9 fF.
+From ``signoff run signoff/vtc.toml`` on the build of the drawn Cs: the kit's
+DRC deck finds no violation, LVS matches 16 devices and 5 ports, the cell
+measures 4,277 um2 and its extracted wiring holds 283 fF.

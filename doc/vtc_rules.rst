@@ -3,8 +3,7 @@ VTC design rules
 
 These rules apply to the control logic, the noise overlay and the startup bench
 of the VTC, none of which is built yet. Each part must meet them when it is
-built. They come from the three cases of the second round of the design review
-and change the plan where the two disagree.
+built. They come from findings 10 to 13 and 16 to 18 of the design review.
 
 Control logic
 -------------
@@ -13,8 +12,9 @@ The logic keeps two states, the arming of OUT and OUT itself. A rising edge of
 START arms OUT, and the first "crossed" level of the comparator while armed sets
 it. EN low and SMP high both disarm, and SMP high also clears OUT, whatever the
 level of EN. Both are level conditions and override the START edge, so a START
-edge during sleep or track arms nothing. With EN low and SMP low the logic holds
-OUT and draws no static current.
+edge during sleep or track arms nothing. EN low also clears OUT and resets the
+phase state to stop (ramp switch open, diode closed), so every latch has a
+defined state at first power-up, and the logic draws no static current.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ OUT and draws no static current.
      - low
      - none
      - cleared
-     - held
+     - cleared
    * - any
      - high
      - none
@@ -101,12 +101,14 @@ in its linear range over the noise swing.
      - Cs voltage with the switches in track
    * - ramp current source with its reference and gate line
      - gate node of MN1
-     - ramp, mid-scale
-     - ramp current into a held node
+     - ramp, gate node held at that corner's Vota
+     - ramp current integrated on a capacitor equal to Cs over the full-scale
+       ramp, against the window-weighted ``.noise`` density
    * - MN1
      - drain to source of MN1
      - ramp, mid-scale
-     - none in the plan, unchanged by these rules
+     - MN1 alone at the ramp operating point, its current integrated on a
+       capacitor equal to Cs
    * - comparator, whole
      - drain to source of each input device, scaled to the whole density
      - balanced at the crossing, loads and later stages included
@@ -117,7 +119,7 @@ Startup bench
 
 settling_us is the time from EN rise until the ramp current, fed into a held
 node, stays within 0.1% of its final value. The node is held by a bench source
-at the mid-scale ramp voltage that the overlay uses for the ramp source, with
+at that corner's gate-node voltage (Vota), as for the ramp source's ``.noise``, with
 the switches set so that only the ramp current flows into that source. The
 final value comes from an operating point with EN high, so the length of the run
 does not bias the figure. settling_us is the last instant at which the current

@@ -1,0 +1,322 @@
+Sample-and-ramp core (vtc_core)
+===============================
+
+The core holds the part of the VTC that stores and discharges the sample. VIN
+is sampled on the MIM capacitor Cs with its bottom plate on VSS. The bottom
+plate then moves to the gate node of MN1 (level shift), and at START Cs is
+placed between MN1's gate and drain. The ramp current of ``vtc_isrc`` flows into
+the gate node, MN1 holds that node at Vota, and the capacitor voltage falls
+linearly from VIN to zero. The comparator, the reference amplifier and the
+logic are not part of this cell. Its bench drives the switch gates and holds
+SREF with bench sources.
+
+The reference branch of the pair feeds the Vota replica, a copy of MN1 on
+CMP_N, so both pair drains sit at Vota (design review, change A). CMP_P is held
+at VDD by the hold switch in track, hold and stop, and joins MN1's drain through
+the comparator input switch in the ramp. No comparator input touches the
+floating top plate or the gate node.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Port
+     - Description
+   * - VDD, VSS
+     - 1.2 V supply and ground; VSS also ties the ptap ring
+   * - VIN
+     - input, 0 to 0.5 V
+   * - SW_SMP
+     - sample switch, VIN to TOP, NMOS, closed when high
+   * - SW_BOT
+     - bottom-plate switch, BOT to VSS, NMOS, closed when high
+   * - SW_LS
+     - level-shift switch, BOT to GATE, NMOS, closed when high
+   * - SW_DIO
+     - diode switch, GATE to DRAIN, NMOS, closed when high
+   * - SW_RAMP, SW_RAMPB
+     - ramp switch, TOP to DRAIN, transmission gate
+   * - SW_CIN, SW_CINB
+     - comparator input switch, DRAIN to CMP_P, transmission gate
+   * - SW_HOLDB
+     - comparator hold switch, CMP_P to VDD, PMOS, closed when low
+   * - PB, SREF
+     - gate line and reference source of the pair
+   * - CMP_P, CMP_N
+     - comparator inputs
+   * - TOP, BOT, GATE, DRAIN
+     - probes: the plates of Cs, the gate node and MN1's drain
+
+Sizing
+------
+
+``size_vtc`` sizes the core from the corners of the specification, the device
+tables of ``pulden.characterise`` and the ``.noise`` of the degenerated source.
+Every figure in this section comes from ``python3 -m pulden build`` on the
+commit that added this note (``build/vtc/prediction.json``).
+
+The capacitor follows the thesis bound (Design and implementation of an
+Analog-to-Time-to-Digital converter, section 4.2.1, equation 7),
+sigma^2 = kT/C (1 + 2 Vin/Vcur), with Vin = 0.5 V and Vcur = I 4kT / Si. Si is
+the output density of the ramp source, with its gate node held at the corner's
+Vota and SREF at 0.8 V, averaged from 1 kHz to 3/T_ramp = 4.17 MHz. Above that
+band the rppd body capacitance bypasses the degeneration and the density rises.
+Cs is the smallest square cap_cmim on a 0.2 um grid for which the bound meets
+190 uV at every corner, each with its own MIM value. A larger Cs shortens R and
+lifts Vcur, so the pair and its ``.noise`` are redone for every trial and Cs is
+found by bisection.
+
+The bound at the worst corner, ff 85 C, with the drawn Cs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Cs drawn, 23.8 x 23.8 um at typical MIM
+     - 0.8535 pF
+   * - Cs at ff 85 C (MIM ratio 0.9005 from the tables)
+     - 0.7686 pF
+   * - kT/C at 358.15 K
+     - 80.2 uV
+   * - Vcur, band 1 kHz to 4.17 MHz
+     - 0.217 V
+   * - 1 + 2 Vin / Vcur
+     - 5.60
+   * - bound
+     - 189.9 uV against 190 uV
+
+The comparator keeps its share of 125 uV, so the edge target is
+sqrt(190^2 + 125^2) = 227.4 uV against LSB/sqrt(12) = 281.9 uV. The plan expected
+Vcur near 0.35 V and 0.55 pF. The density is already above the resistor's own
+below 4 MHz, so Vcur comes to 0.20 to 0.22 V and Cs is larger (design review,
+change D).
+
+.. list-table:: Per corner, from ``build/vtc/prediction.json``
+   :header-rows: 1
+
+   * - Corner
+     - I (uA)
+     - Cs (pF)
+     - Vota (V)
+     - Vcur (V)
+     - Bound (uV)
+     - Ramp C x 0.5 V / I (us)
+   * - tt_0
+     - 0.593
+     - 0.853
+     - 0.240
+     - 0.202
+     - 162.2
+     - 0.720
+   * - tt_85
+     - 0.593
+     - 0.853
+     - 0.182
+     - 0.210
+     - 182.9
+     - 0.720
+   * - ss_0
+     - 0.539
+     - 0.938
+     - 0.274
+     - 0.196
+     - 156.6
+     - 0.870
+   * - ss_85
+     - 0.539
+     - 0.938
+     - 0.216
+     - 0.203
+     - 176.8
+     - 0.870
+   * - ff_0
+     - 0.658
+     - 0.769
+     - 0.208
+     - 0.209
+     - 168.5
+     - 0.584
+   * - ff_85
+     - 0.658
+     - 0.769
+     - 0.152
+     - 0.217
+     - 189.9
+     - 0.584
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Device
+     - Size (um)
+     - Rule
+   * - Cs
+     - 23.8 x 23.8
+     - noise bound above
+   * - MN1
+     - 2.3 / 2
+     - widest of length 2 um whose Vota stays at 0.15 V or more at every
+       corner; Vota is 0.152 V at ff 85 C and 0.274 V at ss 0 C
+   * - replica
+     - 2.3 / 2
+     - copy of MN1 at the reference current
+   * - replica decoupling
+     - 20.8 x 20.8
+     - 0.75 kT/C of the replica node within 80 uV of the comparator's share;
+       79.5 uV at ff 85 C
+   * - sample, bottom
+     - 0.3 / 0.13
+     - 10 time constants within the 0.6 us track at ss 0 C and 0.5 V
+   * - level shift, diode
+     - 0.3 / 0.13
+     - smallest, checked below
+   * - ramp switch
+     - 0.6 / 0.13 each
+     - ramp current drop within 10 mV from Vota to Vota + 0.5 V at ss 0 C
+   * - comparator input, hold
+     - 0.3 / 0.13
+     - smallest; they carry no DC current
+   * - pair finger
+     - 10 / 4, two a branch
+     - 48 nA per um, held at 10 um; 80 um2 of gate a branch
+
+Headroom at ss 0 C and 0.5 V, from the device tables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Value
+     - Limit
+   * - sample and bottom switch, (Ron + Ron) x Cs
+     - 29.5 ns
+     - 60 ns
+   * - level shift settling to 0.1%, 7 Ron Cs
+     - 38.3 ns
+     - 100 ns
+   * - diode switch drop at the ramp current
+     - 3.1 mV
+     - 10 mV
+   * - ramp switch drop, worst of Vota, Vota + 0.25 V, Vota + 0.5 V
+     - 9.5 mV
+     - 10 mV
+   * - gate line PB
+     - 0.316 V
+     - 0.2 V or more
+   * - ramp PMOS source-drain voltage at Vota
+     - 0.526 V
+     - vdsat 0.105 V + 0.05 V
+
+Layout
+------
+
+``vtc_isrc`` sits on the left, placed whole, and its ports leave its ring on
+Metal2 to the right. The switch row holds MREP, MN1, MDIO, MLS, MBOT, MSMP, MRN
+and MCN inside a ptap ring, then MRP, MCP and MHOLD in an N-well of their own
+with an ntap. Sources and drains meet in a channel of Metal2 tracks below the
+row and the gates in one above it. Three Metal3 columns between the pair and the
+ring join VDD, GATE and CMP_N across the channels and the pair's exits. Cs and
+the replica's capacitor sit below the ring, and each plate reaches its track
+through a tab (TopMetal1 or Metal5), a via stack and a Metal3 column, so nothing
+is routed under Cs. Every port is labelled on metal in the top cell.
+
+From ``signoff run signoff/vtc.toml`` on the same build: the kit's DRC deck
+finds no violation, LVS matches 29 devices and 20 ports, the cell measures
+9,898 um2 and its extracted wiring holds 345 fF.
+
+Ramp on the extraction
+----------------------
+
+The bench ``core_ramp`` runs 13 conversions from 50 to 500 mV in 37.5 mV steps
+in one transient on the extracted netlist. The switch gates come from bench
+sources in the plan's order (bottom plate first, diode open before the ramp
+switch closes), with the comparator input switch on the ramp switch's phases.
+An ideal bench amplifier drives PB to hold SREF at 0.8 V. The crossing is the
+capacitor voltage TOP - BOT through zero, with no comparator. The figures below
+come from ``signoff run signoff/vtc.toml`` (``build/signoff/vtc/spec/core_ramp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp (us)
+     - Error against C x 0.5 V / I (%)
+     - INL (LSB)
+     - Stored at 50 / 275 / 500 mV (mV)
+     - Stored, off the line (LSB)
+   * - tt_0
+     - 0.7026
+     - -2.42
+     - 0.019
+     - 44.41 / 269.36 / 494.34
+     - -0.014
+   * - tt_85
+     - 0.7151
+     - -0.68
+     - 0.012
+     - 45.50 / 270.46 / 495.43
+     - -0.005
+   * - ss_0
+     - 0.8512
+     - -2.20
+     - 0.021
+     - 44.32 / 269.27 / 494.27
+     - -0.021
+   * - ss_85
+     - 0.8662
+     - -0.48
+     - 0.020
+     - 45.33 / 270.29 / 495.28
+     - -0.014
+   * - ff_0
+     - 0.5680
+     - -2.72
+     - 0.009
+     - 44.46 / 269.41 / 494.36
+     - 0.000
+   * - ff_85
+     - 0.5784
+     - -0.94
+     - 0.008
+     - 45.63 / 270.59 / 495.54
+     - 0.007
+
+The rows core_ramp (0.5 to 1.0 us), core_slope_prediction (25%) and core_inl
+(1 LSB) hold at every corner. The shortest ramp, 0.568 us at ff 0 C, leaves 14%
+to the lower limit. The INL of 0.008 to 0.021 LSB is close to that of the
+topology with ideal switches and an ideal source (0.013 to 0.018 LSB at
+tt 27 C, ss 0 C and ff 85 C), so the drawn switches and the pair add little. The simulated ramp is 0.5 to 2.7% shorter than C x 0.5 V / I,
+more at 0 C. Where that comes from has not been looked into.
+
+The stored voltage lies 4.4 to 5.7 mV below VIN at every input. The level shift
+lifts BOT from VSS to Vota while TOP floats, and the top plate's parasitic takes
+its share of the step. The offset is the same for every input (at most
+0.021 LSB off the line). By charge conservation the crossing follows the charge
+on the bottom plate and the gate node, which the top plate's parasitic does not
+change, so the offset does not reach the ramp.
+
+Fault
+-----
+
+``tests/faults/ota_diode_open.patch`` drops the stub from the diode switch's
+drain to the DRAIN track in the layout generator only. The sign-off's LVS
+(Magic and netgen) catches it: in the run above it reported 22 nets in the
+layout against 21 in the schematic, with DRAIN short of one source/drain.
+
+Open points
+-----------
+
+* MN1's drain follows its gate, so MN1's input-referred noise reaches CMP_P
+  directly in the ramp. It lies outside the noise row (the voltage across Cs)
+  and outside the comparator's share, and the edge_noise row will carry it. It
+  is not estimated here.
+* The replica's noise is sized from 0.75 kT/C, not from a ``.noise`` of the
+  node. The comparator's hold check will judge it.

@@ -11,24 +11,39 @@ stacked on a one-transistor OTA, a degenerated PMOS current source discharges it
 and a zero-crossing comparator fires the output edge. It must wake from
 power-down and give a valid edge within 2 us.
 
-Built so far is the current-source pair `vtc_isrc`: the reference and ramp PMOS
-as A B B A in one row with a dummy at each end, their rppd degeneration units as
-four interleaved sections each with dummy end segments, all in one N-well inside
-an ntap guard ring. At the nominal Cs = 0.55 pF and a 0.72 us ramp,
-`python3 -m pulden build` sizes it for 0.38 uA per branch through 1.57 Mohm
-units.
+`python3 -m pulden build` first characterises single kit devices at every
+corner of the specification (device tables in `build/tables/`), then sizes the
+sample-and-ramp core with `size_vtc`: the sampling capacitor from the noise
+bound with the `.noise` density of the current source, the ramp current and the
+resistor unit from the capacitor, MN1, the Vota replica and the switches from
+the tables. It writes the design figures, each missed target and the predicted
+full-scale ramp per corner to `build/vtc/prediction.json`.
+
+Built so far:
+
+| Cell | Contents |
+|---|---|
+| `vtc_isrc` | reference and ramp PMOS as A B B A with a dummy at each end, their rppd units as four interleaved sections, all in one N-well inside an ntap ring |
+| `vtc_core` | the sampling capacitor Cs, MN1, the Vota replica with its decoupling capacitor, the seven switches and `vtc_isrc`, the NMOS in a ptap ring |
+
+The ports of `vtc_core`:
 
 | Port | Description |
 |---|---|
-| VDD | 1.2 V supply, N-well and resistor bodies |
-| PB | shared gate line of both PMOS |
-| SREF | source of the reference PMOS, held at VDD/2 by the reference amplifier |
-| DREF | drain of the reference PMOS |
-| DRAMP | drain of the ramp PMOS, the ramp current |
+| VDD, VSS | 1.2 V supply and ground |
+| VIN | input, 0 to 0.5 V |
+| SW_SMP, SW_BOT, SW_LS, SW_DIO | sample, bottom-plate, level-shift and diode switches, NMOS, closed when high |
+| SW_RAMP, SW_RAMPB | ramp switch (top plate to MN1's drain), a transmission gate |
+| SW_CIN, SW_CINB | comparator input switch (MN1's drain to CMP_P), a transmission gate |
+| SW_HOLDB | comparator hold switch (CMP_P to VDD), PMOS, closed when low |
+| PB | gate line of the current-source pair, driven by the reference amplifier |
+| SREF | source of the reference PMOS, held at 2/3 VDD by the reference amplifier |
+| CMP_P, CMP_N | comparator inputs: MN1's drain in the ramp, and the Vota replica |
+| TOP, BOT, GATE, DRAIN | probes: the plates of Cs, the gate node and MN1's drain |
 
 ## Commands
 
-    make          # sizes the cells and writes every view into build/
+    make          # characterises, sizes the cells and writes every view into build/
     make test     # unit tests and the whole sign-off; fails if either fails
 
 `make test` needs `signoff`, the project's sign-off command on this machine. It
@@ -37,6 +52,11 @@ every corner, faults and committed views) against the locked specification
 `signoff/vtc.limits.toml`. Its last line decides: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that fails stands on its own row of
 `signoff/pending`, which `make test` prints first.
+
+The LVS that `signoff` runs is Magic's extraction matched by netgen. This is
+the LVS that catches the fault `ota_diode_open` (the OTA diode switch opened in
+the layout generator), although the specification names KLayout LVS. The kit's
+KLayout LVS deck is not run by the project.
 
 The tools come from the machine: Python 3.11, KLayout, ngspice, Magic and
 netgen, and the kit in `$PDK_ROOT/ihp-sg13g2`. The package runs from the
@@ -48,11 +68,19 @@ KLayout module that the tests use.
 | Path | Contents |
 |---|---|
 | `pulden/devices.py` | kit devices with their PCell limits |
-| `pulden/circuit.py` | ports, nets and instances of a cell |
+| `pulden/circuit.py` | ports, nets and instances of a cell, and its flat form |
+| `pulden/corners.py` | the specification's corners and their model lines |
+| `pulden/ngspice.py` | one ngspice run in a folder of its own |
+| `pulden/characterise.py` | device tables per corner |
+| `pulden/noise.py` | kT/C, LSB/sqrt(12), the thesis bound and the source's `.noise` |
 | `pulden/vtc/isrc.py` | sizing, schematic and placement of `vtc_isrc` |
-| `pulden/layout/` | placement records, routing channels, guard ring |
+| `pulden/vtc/core.py` | schematic and placement of `vtc_core` |
+| `pulden/vtc/size.py` | `size_vtc` and the prediction |
+| `pulden/measure.py` | the post scripts of the benches (INL, ramp, prediction error) |
+| `pulden/layout/` | placement records, routing channels, guard rings, transistor pins |
 | `pulden/writers/` | ngspice netlist, GDS through KLayout, LEF |
-| `views/` | committed netlist and LEF, written by `make views` and held equal to the build by the sign-off |
+| `benches/` | ngspice decks of the sign-off's own rows |
+| `views/` | committed netlists and LEFs, written by `make views` and held equal to the build by the sign-off |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design notes and the design review |
-| `tests/` | unit tests |
+| `tests/` | unit tests; own inputs in `tests/cases/`, fault patches in `tests/faults/` |
