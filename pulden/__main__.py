@@ -10,7 +10,7 @@ from pulden.devices import DeviceError
 from pulden.ngspice import SimulationError
 from pulden.noise import NoiseError
 from pulden.vtc import core, isrc
-from pulden.vtc.size import prediction, size_vtc, source_noise_runner
+from pulden.vtc.size import prediction, replica_noise_runner, size_vtc, source_noise_runner
 from pulden.writers.files import replace_atomically
 from pulden.writers.gds import LayoutToolError, write_gds
 from pulden.writers.lef import LefError, write_lef
@@ -44,7 +44,8 @@ def build(out, limits=LIMITS, workers=2):
     out = Path(out)
     corners = read_corners(limits)
     tables = characterise(limits, out / "tables", workers=workers)
-    sizing = size_vtc(corners, tables, source_noise_runner(out / "vtc" / "noise"))
+    sizing = size_vtc(corners, tables, source_noise_runner(out / "vtc" / "noise"),
+                      replica_noise_runner(out / "vtc" / "replica"))
     devices = sizing.devices
 
     pair_cell = isrc.schematic(devices.pair)

@@ -21,8 +21,9 @@ MAX_WORKERS = 2  # the machine has two cores shared with other work
 # Current densities are 10^(k/8) A/m for integer k
 STEPS_PER_DECADE = 8
 
-# NMOS diode
-DIODE_W_UM = 10.0
+# NMOS diode. At a fixed current density Vgs moves by up to 51 mV between W = 0.5
+# and 10 um (narrow-width effect), so each length is kept at five widths.
+DIODE_W_UM = (0.5, 1.0, 2.0, 5.0, 10.0)
 DIODE_L_UM = (0.5, 1.0, 2.0, 4.0)
 DIODE_STEPS = (-24, 4)  # 1 mA/m to 3.16 A/m
 DIODE_FIGURES = ("gm", "gds", "cgg", "sid")
@@ -123,13 +124,17 @@ def _sweep_control(sweep, vectors, data):
     ]
 
 
+def diode_sizes():
+    return [(width, length) for width in DIODE_W_UM for length in DIODE_L_UM]
+
+
 def diode_deck(corner, models):
     body = ["VX x 0 0"]
     vectors = []
-    for index, length in enumerate(DIODE_L_UM):
+    for index, (width, length) in enumerate(diode_sizes()):
         instance = f"XM{index}"
-        body.append(_mos(instance, "nmos", f"d{index}", f"d{index}", "0", "0", DIODE_W_UM, length))
-        body.append(f"B{index} 0 d{index} I={DIODE_W_UM:g}u*pow(10, v(x)/{STEPS_PER_DECADE})")
+        body.append(_mos(instance, "nmos", f"d{index}", f"d{index}", "0", "0", width, length))
+        body.append(f"B{index} 0 d{index} I={width:g}u*pow(10, v(x)/{STEPS_PER_DECADE})")
         vectors.append(f"v(d{index})")
         vectors += [_op(instance, "nmos", figure) for figure in ("ids",) + DIODE_FIGURES]
     first, last = DIODE_STEPS
@@ -308,19 +313,19 @@ def _nmos_diode(run):
     _check_grid(columns["scale"], list(range(DIODE_STEPS[0], DIODE_STEPS[1] + 1)), "density step")
 
     entries = []
-    for index, length in enumerate(DIODE_L_UM):
+    for index, (width, length) in enumerate(diode_sizes()):
         instance = f"XM{index}"
-        currents = [density * DIODE_W_UM * 1e-6 for density in grid]
+        currents = [density * width * 1e-6 for density in grid]
         channel = columns[_op(instance, "nmos", "ids")]
         for forced, simulated in zip(currents, channel):
             if abs(simulated / forced - 1) > DIODE_CURRENT_TOLERANCE:
                 raise SimulationError(
-                    f"nmos_diode at {run.corner.name}, L = {length:g} um: channel current "
-                    f"{simulated:.4g} A against {forced:.4g} A forced")
+                    f"nmos_diode at {run.corner.name}, W = {width:g} um, L = {length:g} um: channel "
+                    f"current {simulated:.4g} A against {forced:.4g} A forced")
         figures = {f"{figure}_{DIODE_UNITS[figure]}": columns[_op(instance, "nmos", figure)]
                    for figure in DIODE_FIGURES}
         entries.append(run.entry(
-            "nmos_diode", w_um=DIODE_W_UM, l_um=length, density_a_per_m=grid,
+            "nmos_diode", w_um=width, l_um=length, density_a_per_m=grid,
             vgs_v=columns[f"v(d{index})"], **figures))
     return entries
 
@@ -649,11 +654,27 @@ class Tables:
             length = _number(table, entry, "l_um", positive=True)
             curve = _Curve(table, entry, ("vgs_v", "gm_s"), logarithmic=("gm_s",))
             items = corners.setdefault(entry["corner"], {})
-            if length in items:
-                _fail(table, f"L = {length:g} um is given twice at {entry['corner']}")
-            items[length] = curve
-        self._complete(table, corners, "L", next(iter(corners.values())))
-        return corners
+            if (curve.width, length) in items:
+                _fail(table, f"W = {curve.width:g} um, L = {length:g} um is given twice at {entry['corner']}")
+            items[(curve.width, length)] = curve
+
+        # Every corner holds the same sizes
+        sizes = set()
+        for items in corners.values():
+            sizes |= set(items)
+        for corner, items in corners.items():
+            missing = sorted(sizes - set(items))
+            if missing:
+                shown = ", ".join(f"{width:g}/{length:g}" for width, length in missing)
+                _fail(table, f"{corner} lacks W/L = {shown} um that other corners hold")
+
+        # Curves by length, narrowest first
+        by_length = {}
+        for corner, items in corners.items():
+            lengths = by_length.setdefault(corner, {})
+            for (width, length), curve in sorted(items.items()):
+                lengths.setdefault(length, []).append((width, curve))
+        return by_length
 
     def _read_ron(self, entries):
         table = "switch_ron"
@@ -723,23 +744,48 @@ class Tables:
             raise TableError(f"{table}: no corner {corner!r} among {', '.join(self.corners)}")
         return corners[corner]
 
-    def _diode_curve(self, corner, current, w, l):
+    def _diode_figure(self, corner, current, w, l, figure):
+        """A figure of the W/L diode, interpolated in log(W) between the two nearest widths at J = I/W."""
         current = _positive("current", current)
         w = _positive("w", w)
         l = _positive("l", l)
-        curves = self._corner("nmos_diode", self._diode, corner)
-        curve = curves[_on_grid("l", l, sorted(curves))]
-        return curve, current / (w * 1e-6)
+        lengths = self._corner("nmos_diode", self._diode, corner)
+        curves = lengths[_on_grid("l", l, sorted(lengths))]
+        where = f"nmos_diode at {corner}, L = {l:g} um"
+        widths = [math.log(width) for width, _ in curves]
+        density = current / (w * 1e-6)
+
+        def value(index):
+            width, curve = curves[index]
+            result = curve.at(density, figure, where)
+            return result * w / width if figure == "gm_s" else result
+
+        if len(curves) == 1:
+            if abs(math.log(w) - widths[0]) > LOOKUP_TOLERANCE:
+                raise TableError(f"{where}: w = {w:g} um is outside the table ({curves[0][0]:g} um only)")
+            return value(0)
+        index, fraction = _locate(widths, math.log(w), where, f"w = {w:g} um",
+                                  f"{curves[0][0]:g} to {curves[-1][0]:g} um")
+        if fraction <= LOOKUP_TOLERANCE:
+            return value(index)
+        if fraction >= 1 - LOOKUP_TOLERANCE:
+            return value(index + 1)
+        if figure == "gm_s":
+            narrow, wide = math.log(value(index)), math.log(value(index + 1))
+            return math.exp(narrow + fraction * (wide - narrow))
+        narrow, wide = value(index), value(index + 1)
+        return narrow + fraction * (wide - narrow)
 
     def nmos_vgs(self, corner, current, w, l):
         """Gate-source voltage of an lv NMOS diode carrying current, in V."""
-        curve, density = self._diode_curve(corner, current, w, l)
-        return curve.at(density, "vgs_v", f"nmos_diode at {corner}")
+        return self._diode_figure(corner, current, w, l, "vgs_v")
 
     def nmos_gm(self, corner, current, w, l):
-        """Transconductance of an lv NMOS diode carrying current, in S."""
-        curve, density = self._diode_curve(corner, current, w, l)
-        return curve.at(density, "gm_s", f"nmos_diode at {corner}") * w / curve.width
+        """Transconductance of an lv NMOS diode carrying current, in S.
+
+        log(gm) is taken linear in log(W) between the simulated widths.
+        """
+        return self._diode_figure(corner, current, w, l, "gm_s")
 
     def ron(self, kind, corner, w, l, vg, vs):
         """On-resistance of a single switch in ohm, log(Ron) bilinear in gate and source voltage.

@@ -195,6 +195,11 @@ def core_ramp(folder, corner, prediction=PREDICTION):
         raise MeasureError(f"the ramp at {LAST * 1e3:g} mV is not longer than at {FIRST * 1e3:g} mV")
     inl, where = endpoint_inl(inputs, [conversion.ramp for conversion in conversions], time_lsb)
 
+    # SLOPE AND OFFSET
+    # The endpoint line gives the full-scale ramp free of the fixed offset at START.
+    slope = (last.ramp - first.ramp) / (LAST - FIRST)
+    offset = last.ramp - slope * LAST
+
     # STORED VOLTAGE
     points = [_at(conversions, level) for level in (FIRST, MIDDLE, LAST)]
     deviation = line_deviation([FIRST, MIDDLE, LAST], [point.stored for point in points], LSB)[1]
@@ -205,6 +210,8 @@ def core_ramp(folder, corner, prediction=PREDICTION):
         "prediction_signed_pct": signed,
         "inl_lsb": inl,
         "inl_at_mv": where * 1e3,
+        "slope_ramp_us": slope * FULL_SCALE * 1e6,
+        "offset_ns": offset * 1e9,
         "stored_50_mv": points[0].stored * 1e3,
         "stored_275_mv": points[1].stored * 1e3,
         "stored_500_mv": points[2].stored * 1e3,

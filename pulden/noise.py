@@ -240,3 +240,80 @@ def measure_source(netlist, corner, vota, ramp_time, folder, vdd=None):
     result = read_source(output, figures["current"], ramp_time, corner.temp)
     result.update(corner=corner.name, deck=folder / f"{name}.sp")
     return result
+
+
+# REPLICA NOISE
+
+def replica_noise_deck(netlist, header, vota, vdd, sref, replica, decoupling, output):
+    """Deck text for .noise at CMP_N: the pair's reference branch into the replica diode and its capacitor.
+
+    SREF is held by an ideal, noiseless amplifier, so the reference PMOS is not
+    degenerated at any frequency, which overstates the noise of a real amplifier's
+    loop. The ramp drain sits at vota. wrdata writes the density at CMP_N in
+    V/sqrt(Hz) to output.
+    """
+    vdd = _number("vdd", vdd)
+    for name, value in (("vota", vota), ("sref", sref)):
+        if not 0 < _number(name, value) < vdd:
+            raise NoiseError(f"{name} = {value!r} must lie between 0 and vdd = {vdd:g}")
+    for name, value in (("netlist", netlist), ("output", output)):
+        if not str(value) or any(character.isspace() for character in str(value)):
+            raise NoiseError(f"{name} path {str(value)!r} is empty or holds a space")
+    mos = " ".join(f"{key}={value}" for key, value in replica.spice_params().items())
+    cap = " ".join(f"{key}={value}" for key, value in decoupling.spice_params().items())
+
+    return "\n".join([
+        "* Vota replica noise, written by pulden.noise.replica_noise_deck",
+        header.strip(),
+        f".include {netlist}",
+        "",
+        "* BENCH",
+        f"VVDD VDD 0 {vdd:g}",
+        "* The noise input needs an AC value, or ngspice 45 aborts the sweep.",
+        f"VSET SREF_SET 0 {sref:.6g} ac 1",
+        f"EPB PB 0 SREF_SET SREF {BENCH_GAIN:g}",
+        f"VOTA DRAMP 0 {vota:g}",
+        "xdut VDD PB SREF CMP_N DRAMP vtc_isrc",
+        f"XMREP CMP_N CMP_N 0 0 {replica.model} {mos}",
+        f"XCREP CMP_N 0 {decoupling.model} {cap}",
+        "",
+        ".control",
+        "op",
+        "let replica = v(cmp_n)",
+        "print replica",
+        f"noise v(cmp_n) vset dec {POINTS_PER_DECADE} {START:g} {STOP:g}",
+        "setplot noise1",
+        f"wrdata {output} onoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def total_rms(frequencies, density):
+    """Rms in V of a density in V^2/Hz over all the frequencies given."""
+    return math.sqrt(band_average(frequencies, density, frequencies[-1]) * (frequencies[-1] - frequencies[0]))
+
+
+def measure_replica(netlist, corner, vota, replica, decoupling, folder, vdd=None):
+    """Runs .noise at the replica node at one corner in folder.
+
+    Returns rms (V, 1 kHz to 1 GHz), the node's voltage, the corner's name and the deck.
+    """
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise NoiseError(f"no netlist at {netlist}")
+    vdd = corner.vdd if vdd is None else vdd
+    folder = Path(folder)
+    name = f"replica_noise_{corner.name}"
+    output = folder / f"{name}.noise"
+    output.unlink(missing_ok=True)
+
+    deck = replica_noise_deck(netlist, corner.header(models_folder()), vota, vdd, SOURCE_FRACTION * vdd,
+                              replica, decoupling, output.name)
+    figures = run_deck(deck, folder, name)
+    if "replica" not in figures:
+        raise NoiseError(f"{folder / name}.sp printed no replica voltage")
+    frequencies, density = read_noise(output)
+    return {"rms": total_rms(frequencies, density), "vota": figures["replica"],
+            "corner": corner.name, "deck": folder / f"{name}.sp"}

@@ -6,6 +6,8 @@ import unittest
 from pathlib import Path
 
 from pulden.characterise import (
+    DIODE_L_UM,
+    DIODE_W_UM,
     TABLES,
     TableError,
     characterise,
@@ -106,6 +108,46 @@ class SimulatedTablesTest(unittest.TestCase):
                     gm = self.tables.nmos_gm(name, current, 5, length)
                     self.assertLess(abs(conductance / gm - 1), 0.12)
 
+    def test_diode_sizes(self):
+        entries = json.loads((self.out / "nmos_diode.json").read_text())
+        expected = sorted((width, length) for width in DIODE_W_UM for length in DIODE_L_UM)
+        for name in SIMULATED_CORNERS:
+            with self.subTest(corner=name):
+                sizes = sorted((entry["w_um"], entry["l_um"]) for entry in entries if entry["corner"] == name)
+                self.assertEqual(sizes, expected)
+
+    def diode(self, name, width, length, current):
+        """Vgs and gm of a single diode from a second deck."""
+        vectors = ["v(d)", "@n.xm.nsg13_lv_nmos[gm]"]
+        body = ["VX x 0 0", f"XM d d 0 0 sg13_lv_nmos w={width}u l={length}u ng=1 m=1", f"ID 0 d {current}"]
+        analysis = "save " + " ".join(vectors) + "\ndc VX 0 0 1"
+        columns = sweep(self.corners[name], body, analysis, vectors, 1, self.work)
+        return columns["v(d)"][0], columns[vectors[1]][0]
+
+    def test_diode_between_widths_against_second_simulation(self):
+        # W = 2.3 um lies between the 2 and 5 um curves
+        for name in SIMULATED_CORNERS:
+            with self.subTest(corner=name):
+                vgs, gm = self.diode(name, 2.3, 2, 0.65e-6)
+                self.assertLess(abs(self.tables.nmos_vgs(name, 0.65e-6, 2.3, 2) - vgs), 3e-3)
+                self.assertLess(abs(self.tables.nmos_gm(name, 0.65e-6, 2.3, 2) / gm - 1), 0.02)
+
+                # The 10 um curve alone is more than 10 mV off, so the widths matter
+                wide = self.tables.nmos_vgs(name, 0.65e-6 * 10 / 2.3, 10, 2)
+                self.assertGreater(vgs - wide, 10e-3)
+
+    def test_diode_width_edges(self):
+        entries = json.loads((self.out / "nmos_diode.json").read_text())
+        curve = next(entry for entry in entries
+                     if (entry["corner"], entry["w_um"], entry["l_um"]) == ("ff_85", 10.0, 2.0))
+        for index in (0, 12, len(curve["density_a_per_m"]) - 1):
+            with self.subTest(index=index):
+                current = curve["density_a_per_m"][index] * 10e-6
+                self.assertAlmostEqual(self.tables.nmos_vgs("ff_85", current, 10, 2), curve["vgs_v"][index], places=9)
+                self.assertAlmostEqual(self.tables.nmos_gm("ff_85", current, 10, 2) / curve["gm_s"][index], 1, places=9)
+        with self.assertRaisesRegex(TableError, "w = 0.3 um is outside the table"):
+            self.tables.nmos_vgs("ff_85", 0.1e-6, 0.3, 2)
+
     def switch_ron(self, kind, vg, vs):
         """Ron of a 1/0.13 um switch from its terminal currents at 10 mV, ss 0 C."""
         gate, bulk = "g", "0" if kind == "nmos" else "vdd"
@@ -194,10 +236,12 @@ def synthetic(corners=("c1", "c2")):
         def entry(table, **values):
             return {"corner": corner, "deck": f"decks/{corner}/{table}.sp", **values}
 
-        for length in (0.5, 1.0):
-            tables["nmos_diode"].append(entry(
-                "nmos_diode", w_um=10.0, l_um=length, density_a_per_m=[0.01, 0.1, 1.0],
-                vgs_v=[0.2, 0.3, 0.4], gm_s=[1e-6, 1e-5, 1e-4]))
+        for width, vgs, gm in ((1.0, [0.26, 0.36, 0.46], [4e-8, 4e-7, 4e-6]),
+                               (10.0, [0.2, 0.3, 0.4], [1e-6, 1e-5, 1e-4])):
+            for length in (0.5, 1.0):
+                tables["nmos_diode"].append(entry(
+                    "nmos_diode", w_um=width, l_um=length, density_a_per_m=[0.01, 0.1, 1.0],
+                    vgs_v=vgs, gm_s=gm))
         for kind in ("nmos", "pmos"):
             for width, scale in ((0.3, 1.0), (1.0, 0.2)):
                 tables["switch_ron"].append(entry(
@@ -237,9 +281,32 @@ class InterpolationTest(unittest.TestCase):
 
     def test_diode(self):
         self.assertAlmostEqual(self.tables.nmos_vgs("c1", 10 ** -1.5 * 10e-6, 10, 1), 0.25)
-        self.assertAlmostEqual(self.tables.nmos_vgs("c1", 1e-6, 1, 0.5), 0.4)
-        self.assertAlmostEqual(self.tables.nmos_gm("c1", 10 ** -1.5 * 1e-6, 1, 0.5), 10 ** -6.5)
-        self.assertAlmostEqual(self.tables.nmos_gm("c1", 2e-6, 20, 1), 2e-5)
+        self.assertAlmostEqual(self.tables.nmos_vgs("c1", 1e-6, 1, 0.5), 0.46)
+        self.assertAlmostEqual(self.tables.nmos_gm("c1", 10 ** -1.5 * 1e-6, 1, 0.5) / (4 * 10 ** -7.5), 1)
+        self.assertAlmostEqual(self.tables.nmos_gm("c1", 2e-6, 10, 1) / 2e-5, 1)
+
+    def test_diode_between_widths(self):
+        # Halfway in log(W) at 0.1 A/m: Vgs (0.36 + 0.30) / 2, gm the geometric mean of
+        # 0.4 uS scaled up from 1 um and 10 uS scaled down from 10 um
+        width = 10 ** 0.5
+        self.assertAlmostEqual(self.tables.nmos_vgs("c1", 0.1 * width * 1e-6, width, 0.5), 0.33)
+        self.assertAlmostEqual(self.tables.nmos_gm("c1", 0.1 * width * 1e-6, width, 0.5) / 2e-6, 1)
+
+        # A quarter of the way at 10^-1.5 A/m: 0.31 and 0.25 V on the two curves
+        width = 10 ** 0.25
+        self.assertAlmostEqual(self.tables.nmos_vgs("c2", 10 ** -1.5 * width * 1e-6, width, 1), 0.295)
+
+        # gm per um of width is 0.4 uS at 1 um and 1 uS at 10 um for 0.1 A/m
+        gm = self.tables.nmos_gm("c2", 0.1 * width * 1e-6, width, 1)
+        self.assertAlmostEqual(gm / (width * 0.4 ** 0.75 * 1e-6), 1)
+
+    def test_diode_width_order(self):
+        def reverse(tables):
+            tables["nmos_diode"].reverse()
+        tables = self.reload(reverse)
+        width = 10 ** 0.25
+        self.assertAlmostEqual(tables.nmos_vgs("c2", 10 ** -1.5 * width * 1e-6, width, 1), 0.295)
+        self.assertAlmostEqual(tables.nmos_vgs("c1", 1e-6, 1, 0.5), 0.46)
 
     def test_diode_edges(self):
         self.assertAlmostEqual(self.tables.nmos_vgs("c2", 0.1e-6, 10, 1), 0.2)
@@ -247,6 +314,13 @@ class InterpolationTest(unittest.TestCase):
             with self.subTest(current=current):
                 with self.assertRaisesRegex(TableError, "outside the table"):
                     self.tables.nmos_vgs("c2", current, 10, 1)
+        self.assertAlmostEqual(self.tables.nmos_vgs("c2", 0.01e-6, 1, 1), 0.26)
+        for width in (1 - 1e-6, 10 * (1 + 1e-6), 0.3, 20):
+            with self.subTest(w=width):
+                with self.assertRaisesRegex(TableError, "w = .* um is outside the table"):
+                    self.tables.nmos_vgs("c2", 0.1 * width * 1e-6, width, 1)
+                with self.assertRaisesRegex(TableError, "w = .* um is outside the table"):
+                    self.tables.nmos_gm("c2", 0.1 * width * 1e-6, width, 1)
         for length in (0.75, 0.4, 4):
             with self.subTest(l=length):
                 with self.assertRaisesRegex(TableError, "not in the table"):
@@ -317,6 +391,33 @@ class InterpolationTest(unittest.TestCase):
             tables["pmos_pair"] = [entry for entry in tables["pmos_pair"] if entry["corner"] != "c2"]
         with self.assertRaisesRegex(TableError, "pmos_pair: corner c2 is missing"):
             self.reload(drop)
+
+    def test_diode_missing_size(self):
+        for corner in ("c1", "c2"):
+            def drop(tables):
+                tables["nmos_diode"] = [
+                    entry for entry in tables["nmos_diode"]
+                    if (entry["corner"], entry["w_um"], entry["l_um"]) != (corner, 1.0, 0.5)]
+            with self.subTest(corner=corner):
+                with self.assertRaisesRegex(TableError, f"nmos_diode: {corner} lacks W/L = 1/0.5 um"):
+                    self.reload(drop)
+
+    def test_diode_size_twice(self):
+        def double(tables):
+            tables["nmos_diode"].append(copy.deepcopy(tables["nmos_diode"][0]))
+        with self.assertRaisesRegex(TableError, "W = 1 um, L = 0.5 um is given twice at c1"):
+            self.reload(double)
+
+    def test_diode_one_width(self):
+        def narrow_only(tables):
+            tables["nmos_diode"] = [entry for entry in tables["nmos_diode"]
+                                    if (entry["w_um"], entry["l_um"]) != (10.0, 1.0)]
+        tables = self.reload(narrow_only)
+        self.assertAlmostEqual(tables.nmos_vgs("c1", 0.1e-6, 1, 1), 0.36)
+        for width in (1 + 1e-6, 2):
+            with self.subTest(w=width):
+                with self.assertRaisesRegex(TableError, "outside the table"):
+                    tables.nmos_vgs("c1", 0.1 * width * 1e-6, width, 1)
 
     def test_incomplete_corner(self):
         def drop(tables):

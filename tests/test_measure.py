@@ -9,7 +9,7 @@ import unittest
 from pathlib import Path
 
 from pulden.measure import (
-    LSB, MeasureError, endpoint_inl, full_scale_ramp, line_deviation, prediction_error_pct,
+    LSB, MeasureError, core_ramp, endpoint_inl, full_scale_ramp, line_deviation, prediction_error_pct,
     predicted_ramp, read_conversions,
 )
 
@@ -209,13 +209,28 @@ class PostScriptTest(unittest.TestCase):
         figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
         expected = {
             "ramp_us": 0.72, "prediction_error_pct": 10.0, "prediction_signed_pct": -10.0,
-            "inl_lsb": 0.5, "inl_at_mv": 275.0, "stored_50_mv": 50.0, "stored_275_mv": 275.5,
+            "inl_lsb": 0.5, "inl_at_mv": 275.0, "slope_ramp_us": 0.72, "offset_ns": 0.0,
+            "stored_50_mv": 50.0, "stored_275_mv": 275.5,
             "stored_500_mv": 500.0, "stored_dev_lsb": 0.512, "stored_dev_signed_lsb": 0.512,
             "conversions": 13,
         }
         self.assertEqual(set(figures), set(expected))
         for name, value in expected.items():
             self.assertAlmostEqual(float(figures[name]), value, places=4, msg=name)
+
+    def test_offset_apart_from_the_slope(self):
+        # Every crossing 10 ns early: the slope keeps 0.72 us and the ramp at 500 mV loses 10 ns.
+        data = self.run_folder / "core_ramp.dat"
+        lines = data.read_text().splitlines()
+        for index, line in enumerate(lines):
+            if line.startswith("cross = "):
+                lines[index] = f"cross = {float(line.split()[-1]) - 10e-9:.10e}"
+        data.write_text("\n".join(lines) + "\n")
+        figures = core_ramp(self.run_folder, "tt_85", self.project / "build" / "vtc" / "prediction.json")
+        self.assertAlmostEqual(figures["slope_ramp_us"], 0.72, places=6)
+        self.assertAlmostEqual(figures["offset_ns"], -10.0, places=4)
+        self.assertAlmostEqual(figures["ramp_us"], 0.71, places=6)
+        self.assertAlmostEqual(figures["inl_lsb"], 0.5, places=4)
 
     def test_garbled_file(self):
         data = self.run_folder / "core_ramp.dat"

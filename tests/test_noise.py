@@ -5,8 +5,12 @@ from pathlib import Path
 
 from pulden.corners import corner_by_name, read_corners
 from pulden.ngspice import models_folder
+import math
+
+from pulden.devices import CapCmim, Nmos
 from pulden.noise import (BOLTZMANN, NoiseError, band, band_average, bound, capacitance_for, kelvin, ktc,
-                          measure_source, quantisation_noise, read_noise, read_source, source_noise_deck, vcur)
+                          measure_replica, measure_source, quantisation_noise, read_noise, read_source,
+                          source_noise_deck, total_rms, vcur)
 from pulden.vtc.isrc import schematic
 from pulden.writers.spice import write_spice
 from tests.cases.source_noise import make_case
@@ -23,6 +27,11 @@ GREF SREF DREF VDD PB 1e-5
 RRAMP VDD DRAMP {RESISTOR_OHM:g}
 .ends vtc_isrc
 """
+
+
+# The same, with 100 kohm from DREF to ground, so the replica node is an RC low-pass
+# whose whole noise is kT/C; the replica diode sits at 40 mV and is off.
+LOADED_CELL = RESISTOR_CELL.replace(".ends", "RLOAD DREF 0 100k\n.ends")
 
 
 def hand_4ktr(resistance, temp_c):
@@ -207,6 +216,21 @@ class ReadNoiseTest(unittest.TestCase):
             read_noise(self.folder / "absent.noise")
 
 
+class TotalRmsTest(unittest.TestCase):
+    def test_single_pole_against_its_integral(self):
+        # S0 / (1 + (f/fc)^2) integrates to S0 fc (atan(f2/fc) - atan(f1/fc))
+        frequencies = [10 ** (3 + k / 200) for k in range(1201)]
+        density = [1e-16 / (1 + (f / 1e6) ** 2) for f in frequencies]
+        hand = math.sqrt(1e-16 * 1e6 * (math.atan(1e9 / 1e6) - math.atan(1e3 / 1e6)))
+        self.assertLess(abs(total_rms(frequencies, density) / hand - 1), 1e-3)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(NoiseError):
+            total_rms([1e3, 1e3, 1e4], [1e-16, 1e-16, 1e-16])
+        with self.assertRaises(NoiseError):
+            total_rms([1e3, 1e4, 1e5], [1e-16, -1e-16, 1e-16])
+
+
 class DeckTest(unittest.TestCase):
     def test_committed_deck_is_current(self):
         corner = corner_by_name(read_corners(), "tt_85")
@@ -250,6 +274,14 @@ class SimulationTest(unittest.TestCase):
         stored = read_source(path, current, RAMP_TIME, 85)
         self.assertAlmostEqual(result["current"] / current, 1.0, places=6)
         self.assertAlmostEqual(result["density"] / stored["density"], 1.0, places=6)
+
+    def test_replica_node_of_a_resistor_gives_ktc(self):
+        netlist = self.folder / "loaded.spice"
+        netlist.write_text(LOADED_CELL)
+        cap = CapCmim(w=20, l=20)
+        result = measure_replica(netlist, self.corner, 0.25, Nmos(w=2.3, l=2), cap, self.folder)
+        self.assertLess(result["vota"], 0.05)
+        self.assertLess(abs(result["rms"] / ktc(cap.capacitance, 85) - 1), 0.05)
 
     def test_missing_netlist(self):
         with self.assertRaisesRegex(NoiseError, "no netlist"):

@@ -1,7 +1,9 @@
 import math
 import unittest
 
+from pulden.characterise import CMIM_SIDE_UM, RPPD_B, RPPD_L_UM, RPPD_W_UM
 from pulden.corners import Corner
+from pulden.devices import CapCmim, Rppd
 from pulden.noise import BOLTZMANN
 from pulden.vtc import size
 from pulden.vtc.size import Targets, gate_line_checks, noise_checks, size_vtc, smallest_square, worst
@@ -29,16 +31,24 @@ class FakeTables:
     def pmos_pair(self, corner, density, vd):
         return {"vsg": self.vsg, "gm": 1e-5, "gds": 1e-8, "vdsat": self.vdsat}
 
-    def cmim_ratio(self, corner):
-        return self.cmim[corner]
+    def cmim_value(self, corner):
+        return self.cmim[corner] * CapCmim(w=CMIM_SIDE_UM, l=CMIM_SIDE_UM).capacitance
 
-    def rppd_ratio(self, corner):
-        return self.rppd[corner]
+    def rppd_value(self, corner):
+        return self.rppd[corner] * Rppd(w=RPPD_W_UM, l=RPPD_L_UM, b=RPPD_B).resistance()
 
 
 def fixed_source(vcurs):
     def run(corner, pair, vota):
         return {"vcur": vcurs[corner.name], "density": 1e-26, "band": (1e3, 4e6), "current": pair.current}
+    return run
+
+
+def kt_over_c_replica(factor=1.2):
+    """Replica node noise of factor kT/C, with the corner's MIM value."""
+    def run(corner, pair, replica, decoupling, vota):
+        scale = {"hot": 0.9, "ss_0": 1.1}.get(corner.name, 1.0)
+        return {"rms": math.sqrt(factor * BOLTZMANN * (corner.temp + 273.15) / (decoupling.capacitance * scale))}
     return run
 
 
@@ -59,7 +69,7 @@ class WorstCornerTest(unittest.TestCase):
         for noisy, quiet in (("hot", "ss_0"), ("ss_0", "hot")):
             with self.subTest(noisy=noisy):
                 vcurs = {noisy: 0.2, quiet: 0.4}
-                sizing = size_vtc((HOT, COLD), tables, fixed_source(vcurs))
+                sizing = size_vtc((HOT, COLD), tables, fixed_source(vcurs), kt_over_c_replica())
                 self.assertEqual(sizing.worst_corner, noisy)
 
 
@@ -67,7 +77,7 @@ class CapacitorTest(unittest.TestCase):
     def test_cs_against_hand_value(self):
         # Vcur 0.35 V at 85 C with the MIM 10% low gives 0.587 pF drawn for 190 uV.
         tables = FakeTables()
-        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}), kt_over_c_replica())
         wanted = hand_cs(190e-6, 85.0, 0.5, 0.35, 0.9)
         self.assertAlmostEqual(wanted * 1e12, 0.587, places=3)
         drawn = sizing.devices.cs.capacitance
@@ -78,13 +88,35 @@ class CapacitorTest(unittest.TestCase):
     def test_noise_check_one_step_below_the_drawn_cs(self):
         tables = FakeTables()
         sources = {"hot": {"vcur": 0.35}, "ss_0": {"vcur": 0.6}}
-        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}), kt_over_c_replica())
         drawn = sizing.devices.cs
         smaller = size.square_cap(round(drawn.w - size.CS_STEP, 3))
         drawn_checks = noise_checks(drawn, (HOT, COLD), tables, sources, Targets())
         smaller_checks = noise_checks(smaller, (HOT, COLD), tables, sources, Targets())
         self.assertTrue(all(check.met for check in drawn_checks))
         self.assertEqual([check.corner for check in smaller_checks if not check.met], ["hot"])
+
+    def test_predicted_ramp_follows_the_corner_passives(self):
+        # hot: MIM and rppd both 10% low, so the ramp is 0.81 of its nominal 0.72 us
+        tables = FakeTables()
+        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}), kt_over_c_replica())
+        pair = sizing.devices.pair
+        nominal = sizing.devices.cs.capacitance * 0.5 / (0.4 / pair.unit_resistance)
+        self.assertAlmostEqual(nominal / 0.72e-6, 1.0, places=3)
+        self.assertAlmostEqual(sizing.corners["hot"]["ramp_s"] / nominal, 0.81, places=6)
+        self.assertAlmostEqual(sizing.corners["ss_0"]["ramp_s"] / nominal, 1.21, places=6)
+
+    def test_replica_capacitor_meets_its_share(self):
+        # 1.2 kT/C at 85 C with the MIM 10% low: 1.030 pF drawn for 80 uV
+        sizing = size_vtc((HOT, COLD), FakeTables(), fixed_source({"hot": 0.35, "ss_0": 0.6}),
+                          kt_over_c_replica(1.2))
+        wanted = 1.2 * BOLTZMANN * 358.15 / (80e-6) ** 2 / 0.9
+        self.assertAlmostEqual(wanted * 1e12, 1.030, places=3)
+        drawn = sizing.devices.decoupling
+        self.assertGreaterEqual(drawn.capacitance, wanted)
+        self.assertLess(size.square_cap(round(drawn.w - size.CS_STEP, 3)).capacitance, wanted)
+        self.assertLessEqual(sizing.corners["hot"]["replica_rms_v"], 80e-6)
+        self.assertFalse([check for check in sizing.misses if check.name == "replica_noise"])
 
     def test_smallest_square(self):
         cap = smallest_square(0.5e-12)
@@ -117,7 +149,7 @@ class GateLineTest(unittest.TestCase):
     def test_a_miss_is_returned_not_raised(self):
         # 0.8 V at the source and a 0.65 V Vsg leave the gate line at 0.15 V.
         tables = FakeTables(vsg=0.65)
-        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+        sizing = size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}), kt_over_c_replica())
         missed = [check.name for check in sizing.misses]
         self.assertIn("gate_line", missed)
         report = size.prediction(sizing, "limits")
@@ -126,7 +158,7 @@ class GateLineTest(unittest.TestCase):
     def test_missing_corner_in_tables_fails(self):
         tables = FakeTables(cmim={"hot": 0.9}, rppd={"hot": 0.9})
         with self.assertRaisesRegex(ValueError, "ss_0"):
-            size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}))
+            size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}), kt_over_c_replica())
 
 
 if __name__ == "__main__":

@@ -6,14 +6,14 @@ DIVIDERCHAR "/" ;
 MACRO vtc_core
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 93.685 BY 105.655 ;
+  SIZE 100.285 BY 105.655 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 43.840 77.735 74.380 78.035 ;
+        RECT 43.840 76.735 74.380 77.035 ;
     END
   END VDD
   PIN VSS
@@ -21,12 +21,12 @@ MACRO vtc_core
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 45.565 74.255 46.405 85.695 ;
+        RECT 45.565 73.255 46.405 85.695 ;
         RECT 45.595 85.915 66.595 86.535 ;
         RECT 45.565 85.695 66.625 85.915 ;
-        RECT 65.785 74.255 66.625 85.695 ;
-        RECT 45.565 74.035 66.625 74.255 ;
-        RECT 45.595 73.415 66.595 74.035 ;
+        RECT 65.785 73.255 66.625 85.695 ;
+        RECT 45.565 73.035 66.625 73.255 ;
+        RECT 45.595 72.415 66.595 73.035 ;
     END
   END VSS
   PIN VIN
@@ -34,7 +34,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 60.125 78.335 60.725 78.635 ;
+        RECT 60.125 77.335 60.725 77.635 ;
     END
   END VIN
   PIN SW_SMP
@@ -130,7 +130,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 64.410 78.335 73.130 78.635 ;
+        RECT 64.410 77.335 73.130 77.635 ;
     END
   END CMP_P
   PIN CMP_N
@@ -138,7 +138,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 41.840 78.935 77.630 79.235 ;
+        RECT 41.840 77.935 79.280 78.235 ;
     END
   END CMP_N
   PIN TOP
@@ -146,7 +146,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 51.290 76.535 69.000 76.835 ;
+        RECT 51.290 75.535 69.000 75.835 ;
     END
   END TOP
   PIN BOT
@@ -154,7 +154,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.660 75.335 63.480 75.635 ;
+        RECT 56.660 74.335 63.480 74.635 ;
     END
   END BOT
   PIN GATE
@@ -162,7 +162,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 42.840 78.335 57.460 78.635 ;
+        RECT 42.840 77.335 57.460 77.635 ;
     END
   END GATE
   PIN DRAIN
@@ -170,86 +170,86 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 53.550 75.935 70.810 76.235 ;
+        RECT 53.550 74.935 70.810 75.235 ;
     END
   END DRAIN
   OBS
     LAYER Metal1 ;
-      RECT 54.865 78.590 55.125 80.535 ;
-      RECT 54.850 78.380 55.140 78.590 ;
-      RECT 55.375 76.190 55.635 80.535 ;
-      RECT 55.360 75.980 55.650 76.190 ;
-      RECT 56.675 75.590 56.935 80.535 ;
-      RECT 56.660 75.380 56.950 75.590 ;
-      RECT 57.185 78.590 57.445 80.535 ;
-      RECT 57.170 78.380 57.460 78.590 ;
-      RECT 58.485 77.390 58.745 80.535 ;
-      RECT 58.470 77.180 58.760 77.390 ;
-      RECT 58.995 75.590 59.255 80.535 ;
-      RECT 58.980 75.380 59.270 75.590 ;
-      RECT 60.295 78.590 60.555 80.535 ;
-      RECT 60.280 78.380 60.570 78.590 ;
-      RECT 60.805 76.790 61.065 80.535 ;
-      RECT 60.790 76.580 61.080 76.790 ;
-      RECT 63.915 76.190 64.175 80.535 ;
-      RECT 63.900 75.980 64.190 76.190 ;
-      RECT 64.425 78.590 64.685 80.535 ;
-      RECT 64.410 78.380 64.700 78.590 ;
-      RECT 70.535 76.190 70.795 80.535 ;
-      RECT 70.520 75.980 70.810 76.190 ;
-      RECT 71.045 78.590 71.305 80.535 ;
-      RECT 71.030 78.380 71.320 78.590 ;
-      RECT 72.345 77.990 72.605 80.535 ;
-      RECT 72.330 77.780 72.620 77.990 ;
-      RECT 72.855 78.590 73.115 80.535 ;
-      RECT 72.840 78.380 73.130 78.590 ;
-      RECT 62.155 80.535 62.315 80.835 ;
-      RECT 62.105 76.790 62.365 80.535 ;
-      RECT 62.090 76.580 62.380 76.790 ;
-      RECT 62.665 80.535 62.825 80.835 ;
-      RECT 62.615 76.190 62.875 80.535 ;
-      RECT 62.600 75.980 62.890 76.190 ;
-      RECT 68.775 80.535 68.935 80.835 ;
-      RECT 68.725 76.790 68.985 80.535 ;
-      RECT 68.710 76.580 69.000 76.790 ;
-      RECT 69.285 80.535 69.445 80.835 ;
-      RECT 69.235 76.190 69.495 80.535 ;
-      RECT 69.220 75.980 69.510 76.190 ;
-      RECT 73.815 80.405 74.655 82.365 ;
-      RECT 74.105 77.990 74.365 80.405 ;
-      RECT 74.090 77.780 74.380 77.990 ;
-      RECT 47.555 80.535 47.715 82.535 ;
-      RECT 47.505 77.390 47.765 80.535 ;
-      RECT 47.490 77.180 47.780 77.390 ;
-      RECT 49.935 80.535 50.095 82.535 ;
-      RECT 49.885 79.190 50.145 80.535 ;
-      RECT 49.870 78.980 50.160 79.190 ;
-      RECT 51.235 80.535 51.395 82.535 ;
-      RECT 51.185 77.390 51.445 80.535 ;
-      RECT 51.170 77.180 51.460 77.390 ;
-      RECT 53.615 80.535 53.775 82.535 ;
-      RECT 53.565 76.190 53.825 80.535 ;
-      RECT 53.550 75.980 53.840 76.190 ;
+      RECT 54.865 77.590 55.125 79.535 ;
+      RECT 54.850 77.380 55.140 77.590 ;
+      RECT 55.375 75.190 55.635 79.535 ;
+      RECT 55.360 74.980 55.650 75.190 ;
+      RECT 56.675 74.590 56.935 79.535 ;
+      RECT 56.660 74.380 56.950 74.590 ;
+      RECT 57.185 77.590 57.445 79.535 ;
+      RECT 57.170 77.380 57.460 77.590 ;
+      RECT 58.485 76.390 58.745 79.535 ;
+      RECT 58.470 76.180 58.760 76.390 ;
+      RECT 58.995 74.590 59.255 79.535 ;
+      RECT 58.980 74.380 59.270 74.590 ;
+      RECT 60.295 77.590 60.555 79.535 ;
+      RECT 60.280 77.380 60.570 77.590 ;
+      RECT 60.805 75.790 61.065 79.535 ;
+      RECT 60.790 75.580 61.080 75.790 ;
+      RECT 63.915 75.190 64.175 79.535 ;
+      RECT 63.900 74.980 64.190 75.190 ;
+      RECT 64.425 77.590 64.685 79.535 ;
+      RECT 64.410 77.380 64.700 77.590 ;
+      RECT 70.535 75.190 70.795 79.535 ;
+      RECT 70.520 74.980 70.810 75.190 ;
+      RECT 71.045 77.590 71.305 79.535 ;
+      RECT 71.030 77.380 71.320 77.590 ;
+      RECT 72.345 76.990 72.605 79.535 ;
+      RECT 72.330 76.780 72.620 76.990 ;
+      RECT 72.855 77.590 73.115 79.535 ;
+      RECT 72.840 77.380 73.130 77.590 ;
+      RECT 62.155 79.535 62.315 79.935 ;
+      RECT 62.105 75.790 62.365 79.535 ;
+      RECT 62.090 75.580 62.380 75.790 ;
+      RECT 62.665 79.535 62.825 79.935 ;
+      RECT 62.615 75.190 62.875 79.535 ;
+      RECT 62.600 74.980 62.890 75.190 ;
+      RECT 68.775 79.535 68.935 79.935 ;
+      RECT 68.725 75.790 68.985 79.535 ;
+      RECT 68.710 75.580 69.000 75.790 ;
+      RECT 69.285 79.535 69.445 79.935 ;
+      RECT 69.235 75.190 69.495 79.535 ;
+      RECT 69.220 74.980 69.510 75.190 ;
+      RECT 73.815 79.395 74.655 82.375 ;
+      RECT 74.105 76.990 74.365 79.395 ;
+      RECT 74.090 76.780 74.380 76.990 ;
+      RECT 47.555 79.535 47.715 82.535 ;
+      RECT 47.505 76.390 47.765 79.535 ;
+      RECT 47.490 76.180 47.780 76.390 ;
+      RECT 49.935 79.535 50.095 82.535 ;
+      RECT 49.885 78.190 50.145 79.535 ;
+      RECT 49.870 77.980 50.160 78.190 ;
+      RECT 51.235 79.535 51.395 82.535 ;
+      RECT 51.185 76.390 51.445 79.535 ;
+      RECT 51.170 76.180 51.460 76.390 ;
+      RECT 53.615 79.535 53.775 82.535 ;
+      RECT 53.565 75.190 53.825 79.535 ;
+      RECT 53.550 74.980 53.840 75.190 ;
       RECT 48.680 83.760 48.970 83.970 ;
       RECT 48.695 82.785 48.955 83.760 ;
       RECT 55.105 83.760 55.395 83.970 ;
-      RECT 55.120 80.785 55.380 83.760 ;
+      RECT 55.120 79.785 55.380 83.760 ;
       RECT 56.915 83.760 57.205 83.970 ;
-      RECT 56.930 80.785 57.190 83.760 ;
+      RECT 56.930 79.785 57.190 83.760 ;
       RECT 58.725 83.760 59.015 83.970 ;
-      RECT 58.740 80.785 59.000 83.760 ;
+      RECT 58.740 79.785 59.000 83.760 ;
       RECT 60.535 83.760 60.825 83.970 ;
-      RECT 60.550 80.785 60.810 83.760 ;
+      RECT 60.550 79.785 60.810 83.760 ;
       RECT 62.345 83.760 62.635 83.970 ;
-      RECT 62.360 81.085 62.620 83.760 ;
+      RECT 62.360 80.185 62.620 83.760 ;
       RECT 64.155 83.760 64.445 83.970 ;
-      RECT 64.170 80.785 64.430 83.760 ;
+      RECT 64.170 79.785 64.430 83.760 ;
       RECT 68.965 83.760 69.255 83.970 ;
-      RECT 68.980 81.085 69.240 83.760 ;
+      RECT 68.980 80.185 69.240 83.760 ;
       RECT 70.775 83.760 71.065 83.970 ;
-      RECT 70.790 80.785 71.050 83.760 ;
+      RECT 70.790 79.785 71.050 83.760 ;
       RECT 72.585 83.760 72.875 83.970 ;
-      RECT 72.600 80.785 72.860 83.760 ;
+      RECT 72.600 79.785 72.860 83.760 ;
       RECT 52.360 84.360 52.650 84.570 ;
       RECT 52.375 82.785 52.635 84.360 ;
       RECT 5.325 86.045 5.785 86.345 ;
@@ -323,7 +323,7 @@ MACRO vtc_core
       RECT 38.420 1.160 39.260 104.495 ;
       RECT 0.280 0.320 39.300 1.160 ;
     LAYER Metal2 ;
-      RECT 45.840 77.135 88.030 77.435 ;
+      RECT 45.840 76.135 92.980 76.435 ;
       RECT 41.840 83.715 48.970 84.015 ;
       RECT 42.840 84.315 52.650 84.615 ;
       RECT 5.405 85.965 5.705 86.465 ;
@@ -355,18 +355,18 @@ MACRO vtc_core
       RECT 13.015 102.315 42.130 102.615 ;
       RECT 18.895 102.915 43.130 103.215 ;
     LAYER Metal3 ;
-      RECT 63.190 75.485 63.480 75.585 ;
-      RECT 63.185 71.835 63.485 75.485 ;
-      RECT 63.190 71.735 63.480 71.835 ;
-      RECT 51.290 76.685 51.580 76.785 ;
-      RECT 51.285 71.835 51.585 76.685 ;
-      RECT 51.290 71.735 51.580 71.835 ;
-      RECT 87.740 77.285 88.030 77.385 ;
-      RECT 87.735 71.835 88.035 77.285 ;
-      RECT 87.740 71.735 88.030 71.835 ;
-      RECT 77.340 79.085 77.630 79.185 ;
-      RECT 77.335 71.835 77.635 79.085 ;
-      RECT 77.340 71.735 77.630 71.835 ;
+      RECT 63.190 74.485 63.480 74.585 ;
+      RECT 63.185 70.835 63.485 74.485 ;
+      RECT 63.190 70.735 63.480 70.835 ;
+      RECT 51.290 75.685 51.580 75.785 ;
+      RECT 51.285 70.835 51.585 75.685 ;
+      RECT 51.290 70.735 51.580 70.835 ;
+      RECT 92.690 76.285 92.980 76.385 ;
+      RECT 92.685 70.835 92.985 76.285 ;
+      RECT 92.690 70.735 92.980 70.835 ;
+      RECT 78.990 78.085 79.280 78.185 ;
+      RECT 78.985 70.835 79.285 78.085 ;
+      RECT 78.990 70.735 79.280 70.835 ;
       RECT 15.580 86.965 15.870 87.165 ;
       RECT 15.595 86.315 15.855 86.965 ;
       RECT 15.580 86.115 15.870 86.315 ;
@@ -421,26 +421,26 @@ MACRO vtc_core
       RECT 33.880 89.965 34.170 90.165 ;
       RECT 33.895 86.315 34.155 89.965 ;
       RECT 33.880 86.115 34.170 86.315 ;
-      RECT 43.835 77.785 44.135 90.165 ;
-      RECT 41.835 78.985 42.135 102.565 ;
-      RECT 42.835 78.385 43.135 103.165 ;
+      RECT 43.835 76.785 44.135 90.165 ;
+      RECT 41.835 77.985 42.135 102.565 ;
+      RECT 42.835 77.385 43.135 103.165 ;
     LAYER Metal4 ;
-      RECT 51.235 71.635 51.635 72.035 ;
-      RECT 63.135 71.635 63.535 72.035 ;
-      RECT 77.285 71.635 77.685 72.035 ;
-      RECT 87.685 71.635 88.085 72.035 ;
+      RECT 51.235 70.635 51.635 71.035 ;
+      RECT 63.135 70.635 63.535 71.035 ;
+      RECT 78.935 70.635 79.335 71.035 ;
+      RECT 92.635 70.635 93.035 71.035 ;
     LAYER Metal5 ;
-      RECT 63.035 70.435 63.635 72.035 ;
-      RECT 44.885 45.435 69.885 70.435 ;
-      RECT 87.585 70.435 88.185 72.035 ;
-      RECT 71.685 48.435 93.685 70.435 ;
-      RECT 51.125 71.525 51.745 72.145 ;
-      RECT 77.175 71.525 77.795 72.145 ;
+      RECT 63.035 69.435 63.635 71.035 ;
+      RECT 44.885 44.435 69.885 69.435 ;
+      RECT 92.535 69.435 93.135 71.035 ;
+      RECT 71.685 40.835 100.285 69.435 ;
+      RECT 51.125 70.525 51.745 71.145 ;
+      RECT 78.825 70.525 79.445 71.145 ;
     LAYER TopMetal1 ;
-      RECT 46.045 46.595 68.725 69.275 ;
-      RECT 50.615 69.275 52.255 72.655 ;
-      RECT 72.605 49.355 92.765 69.515 ;
-      RECT 76.665 69.515 78.305 72.655 ;
+      RECT 46.045 45.595 68.725 68.275 ;
+      RECT 50.615 68.275 52.255 71.655 ;
+      RECT 72.755 41.905 99.215 68.365 ;
+      RECT 78.315 68.365 79.955 71.655 ;
   END
 END vtc_core
 

@@ -17,15 +17,15 @@ XISRC_RB4 ISRC_RB3 ISRC_SRAMP VDD rppd w=0.5u l=82.45u b=3 ps=0.18u m=1
 XISRC_RD1 VDD VDD VDD rppd w=0.5u l=82.45u b=0 ps=0.18u m=1
 XISRC_RD2 VDD VDD VDD rppd w=0.5u l=82.45u b=0 ps=0.18u m=1
 XCS TOP BOT cap_cmim w=23.8u l=23.8u m=1
-XCREP CMP_N VSS cap_cmim w=20.8u l=20.8u m=1
-XMN1 DRAIN GATE VSS VSS sg13_lv_nmos w=2.3u l=2u ng=1 m=1
-XMREP CMP_N CMP_N VSS VSS sg13_lv_nmos w=2.3u l=2u ng=1 m=1
+XCREP CMP_N VSS cap_cmim w=27.4u l=27.4u m=1
+XMN1 DRAIN GATE VSS VSS sg13_lv_nmos w=3.3u l=2u ng=1 m=1
+XMREP CMP_N CMP_N VSS VSS sg13_lv_nmos w=3.3u l=2u ng=1 m=1
 XMSMP TOP SW_SMP VIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMBOT BOT SW_BOT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMLS GATE SW_LS BOT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMDIO DRAIN SW_DIO GATE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMRN DRAIN SW_RAMP TOP VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMRP DRAIN SW_RAMPB TOP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMRN DRAIN SW_RAMP TOP VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
+XMRP DRAIN SW_RAMPB TOP VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
 XMCN CMP_P SW_CIN DRAIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMCP CMP_P SW_CINB DRAIN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMHOLD CMP_P SW_HOLDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1

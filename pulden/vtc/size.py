@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pulden import noise
-from pulden.devices import CapCmim, DeviceError, Nmos, Pmos
+from pulden.characterise import CMIM_SIDE_UM, RPPD_B, RPPD_L_UM, RPPD_W_UM
+from pulden.devices import CapCmim, DeviceError, Nmos, Pmos, Rppd
 from pulden.vtc import core, isrc
 from pulden.writers.spice import write_spice
 
@@ -14,7 +15,7 @@ class Targets:
     noise: float = 190e-6  # V rms at the end of a full-scale slope
     comparator_share: float = 125e-6  # V rms, comparator with the replica
     replica_share: float = 80e-6  # V rms of the replica node, inside the comparator's share
-    replica_noise_factor: float = 0.75  # replica node noise in units of kT/C, diode in weak inversion plus its source
+    replica_first_factor: float = 0.75  # first estimate of the replica node's noise in kT/C, the diode alone
     bits: int = 9
     span: float = 0.5  # V, full-scale input
     ramp: float = 0.72e-6  # s, nominal full-scale ramp
@@ -32,7 +33,7 @@ CS_STEP = 0.2  # um, side of the square capacitors
 CS_START = 19.0  # um, first trial side (0.55 pF)
 MN1_L = 2.0  # um
 MN1_W_STEP = 0.1
-MN1_W_RANGE = (0.3, 10.0)
+MN1_W_RANGE = (0.5, 10.0)  # the widths of the diode table
 SWITCH_L = 0.13
 SWITCH_W = 0.3  # smallest switch with a contact across its width
 SWITCH_W_STEP = 0.1
@@ -154,13 +155,15 @@ def _parallel(first, second):
 
 # SIZING
 
-def size_vtc(corners, tables, source_noise, targets=Targets()):
+def size_vtc(corners, tables, source_noise, replica_noise, targets=Targets()):
     """Sizes the sample-and-ramp core from the noise bound and the device tables.
 
     corners: the specification's Corner objects. tables: characterised device
     tables. source_noise(corner, pair, vota) runs .noise of the degenerated
     source and returns a dict with density (A^2/Hz), band (Hz), current (A) and
-    vcur (V). A missed target is returned among the checks, never raised.
+    vcur (V). replica_noise(corner, pair, replica, decoupling, vota) returns a
+    dict with the rms (V) of the replica node. A missed target is returned among
+    the checks, never raised.
     """
     names = [corner.name for corner in corners]
     missing = [name for name in names if name not in tables.corners]
@@ -177,7 +180,7 @@ def size_vtc(corners, tables, source_noise, targets=Targets()):
         sources = {c.name: source_noise(c, pair, votas[c.name]) for c in corners}
         needed = {
             c.name: noise.capacitance_for(targets.noise, c.temp, vin, sources[c.name]["vcur"])
-            / tables.cmim_ratio(c.name)
+            / capacitance_scale(tables, c.name)
             for c in corners
         }
         return Trial(cs, pair, currents, mn1, votas, sources, needed)
@@ -208,17 +211,39 @@ def size_vtc(corners, tables, source_noise, targets=Targets()):
     worst_corner = meeting.worst_corner
 
     # REPLICA AND ITS DECOUPLING
+    # The replica node's noise from .noise, in units of kT/C, is above the diode's own,
+    # because the held reference source passes its PMOS noise undegenerated, and it
+    # falls as C grows (flicker). The capacitor grows until every corner meets the share.
     replica = mn1
-    replica_needed = {
-        c.name: targets.replica_noise_factor * noise.BOLTZMANN * noise.kelvin(c.temp)
-        / targets.replica_share ** 2 / tables.cmim_ratio(c.name)
-        for c in corners
-    }
-    decoupling = smallest_square(worst(replica_needed)[1])
+
+    def replica_capacitance(factors):
+        return worst({
+            c.name: factors[c.name] * noise.BOLTZMANN * noise.kelvin(c.temp)
+            / targets.replica_share ** 2 / capacitance_scale(tables, c.name)
+            for c in corners
+        })[1]
+
+    decoupling = smallest_square(replica_capacitance({c.name: targets.replica_first_factor for c in corners}))
+    for _ in range(SIZING_ITERATIONS):
+        replica_rms = {c.name: replica_noise(c, pair, replica, decoupling, votas[c.name])["rms"] for c in corners}
+        if all(value <= targets.replica_share for value in replica_rms.values()):
+            break
+        factors = {
+            c.name: replica_rms[c.name] ** 2 * decoupling.capacitance * capacitance_scale(tables, c.name)
+            / (noise.BOLTZMANN * noise.kelvin(c.temp))
+            for c in corners
+        }
+        larger = smallest_square(replica_capacitance(factors))
+        if larger.w <= decoupling.w:
+            larger = square_cap(round(decoupling.w + CS_STEP, 3))
+        decoupling = larger
+    else:
+        raise SizingError(f"no replica capacitor meets {targets.replica_share * 1e6:g} uV "
+                          f"in {SIZING_ITERATIONS} trials")
 
     # SWITCHES
     gate = GATE_CORNER
-    cs_gate = cs.capacitance * tables.cmim_ratio(gate)
+    cs_gate = cs.capacitance * capacitance_scale(tables, gate)
     sample_limit = targets.track / targets.sample_time_constants / cs_gate
 
     def sample_pair(width):
@@ -259,7 +284,7 @@ def size_vtc(corners, tables, source_noise, targets=Targets()):
     for c in corners:
         name = c.name
         current = currents[name]
-        capacitance = cs.capacitance * tables.cmim_ratio(name)
+        capacitance = cs.capacitance * capacitance_scale(tables, name)
         vcur = sources[name]["vcur"]
         sigma = noise.bound(capacitance, c.temp, vin, vcur)
         density = current / (2 * pair.finger.w * 1e-6)
@@ -268,7 +293,7 @@ def size_vtc(corners, tables, source_noise, targets=Targets()):
         figures[name] = {
             "temp_c": c.temp,
             "current_a": current,
-            "resistance_ohm": pair.unit_resistance * tables.rppd_ratio(name),
+            "resistance_ohm": pair.unit_resistance * resistance_scale(tables, name),
             "cs_f": capacitance,
             "ramp_s": capacitance * vin / current,
             "vota_v": votas[name],
@@ -281,9 +306,8 @@ def size_vtc(corners, tables, source_noise, targets=Targets()):
             "pmos_vdsat_v": pmos["vdsat"],
         }
         checks.append(Check("vota_floor", name, votas[name], targets.vota_floor, "min"))
-        replica_noise = math.sqrt(targets.replica_noise_factor * noise.BOLTZMANN * noise.kelvin(c.temp)
-                                  / (decoupling.capacitance * tables.cmim_ratio(name)))
-        checks.append(Check("replica_noise", name, replica_noise, targets.replica_share, "max"))
+        figures[name]["replica_rms_v"] = replica_rms[name]
+        checks.append(Check("replica_noise", name, replica_rms[name], targets.replica_share, "max"))
 
     checks += noise_checks(cs, corners, tables, sources, targets)
     edge = math.hypot(targets.noise, targets.comparator_share)
@@ -310,7 +334,7 @@ def noise_checks(cs, corners, tables, sources, targets):
     """The bound with the drawn Cs against the noise target at every corner."""
     return [
         Check("noise_bound", c.name,
-              noise.bound(cs.capacitance * tables.cmim_ratio(c.name), c.temp, targets.span, sources[c.name]["vcur"]),
+              noise.bound(cs.capacitance * capacitance_scale(tables, c.name), c.temp, targets.span, sources[c.name]["vcur"]),
               targets.noise, "max")
         for c in corners
     ]
@@ -325,13 +349,35 @@ def gate_line_checks(figures, corner, targets):
     ]
 
 
+def resistance_scale(tables, corner):
+    """rppd at the corner, its temperature included, against Pulden's nominal model of the same device."""
+    return tables.rppd_value(corner) / Rppd(w=RPPD_W_UM, l=RPPD_L_UM, b=RPPD_B).resistance()
+
+
+def capacitance_scale(tables, corner):
+    """cap_cmim at the corner against Pulden's nominal model of the same device."""
+    return tables.cmim_value(corner) / CapCmim(w=CMIM_SIDE_UM, l=CMIM_SIDE_UM).capacitance
+
+
 def _clamp(value, low, high):
     return min(max(value, low), high)
 
 
 def _corner_current(pair, tables, corner):
     """Ramp current with SREF held at its fraction of VDD and the corner's rppd."""
-    return corner.vdd * (1 - isrc.SOURCE_FRACTION) / (pair.unit_resistance * tables.rppd_ratio(corner.name))
+    return corner.vdd * (1 - isrc.SOURCE_FRACTION) / (pair.unit_resistance * resistance_scale(tables, corner.name))
+
+
+def replica_noise_runner(folder):
+    """A replica_noise callable that writes the pair's netlist and runs .noise at CMP_N in folder."""
+    folder = Path(folder)
+
+    def run(corner, pair, replica, decoupling, vota):
+        netlist = folder / "vtc_isrc.spice"
+        write_spice(isrc.schematic(pair), netlist, source="pulden.vtc.size for the replica's .noise")
+        return noise.measure_replica(netlist, corner, vota, replica, decoupling, folder / corner.name)
+
+    return run
 
 
 def source_noise_runner(folder):
