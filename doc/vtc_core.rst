@@ -105,48 +105,60 @@ change D).
      - Vcur (V)
      - Bound (uV)
      - Ramp C x 0.5 V / I (us)
+     - Replica node (uV)
    * - tt_0
-     - 0.593
+     - 0.595
      - 0.853
-     - 0.240
+     - 0.246
      - 0.202
      - 162.2
-     - 0.720
+     - 0.717
+     - 61.6
    * - tt_85
-     - 0.593
-     - 0.853
-     - 0.182
-     - 0.210
+     - 0.586
+     - 0.854
+     - 0.185
+     - 0.209
      - 182.9
-     - 0.720
+     - 0.728
+     - 70.4
    * - ss_0
-     - 0.539
+     - 0.541
      - 0.938
-     - 0.274
+     - 0.283
      - 0.196
-     - 156.6
-     - 0.870
+     - 156.7
+     - 0.867
+     - 57.9
    * - ss_85
-     - 0.539
-     - 0.938
-     - 0.216
+     - 0.533
+     - 0.939
+     - 0.221
      - 0.203
      - 176.8
-     - 0.870
+     - 0.880
+     - 66.3
    * - ff_0
-     - 0.658
+     - 0.661
      - 0.769
-     - 0.208
+     - 0.212
      - 0.209
      - 168.5
-     - 0.584
+     - 0.581
+     - 66.1
    * - ff_85
-     - 0.658
+     - 0.651
      - 0.769
      - 0.152
      - 0.217
-     - 189.9
-     - 0.584
+     - 189.8
+     - 0.590
+     - 75.5
+
+The current and Cs of a corner take the rppd and cap_cmim values of its
+passive models at its temperature, read from the device tables against Pulden's
+nominal model of the same test device. The rppd is 1.1% higher at 85 C than at
+0 C, so the predicted ramp differs between the two temperatures of a corner.
 
 Devices
 -------
@@ -162,16 +174,16 @@ Devices
      - 23.8 x 23.8
      - noise bound above
    * - MN1
-     - 2.3 / 2
+     - 3.3 / 2
      - widest of length 2 um whose Vota stays at 0.15 V or more at every
-       corner; Vota is 0.152 V at ff 85 C and 0.274 V at ss 0 C
+       corner; Vota is 0.152 V at ff 85 C and 0.283 V at ss 0 C
    * - replica
-     - 2.3 / 2
+     - 3.3 / 2
      - copy of MN1 at the reference current
    * - replica decoupling
-     - 20.8 x 20.8
-     - 0.75 kT/C of the replica node within 80 uV of the comparator's share;
-       79.5 uV at ff 85 C
+     - 27.4 x 27.4
+     - the replica node's ``.noise``, 1 kHz to 1 GHz, within 80 uV of the
+       comparator's share at every corner; 75.5 uV at ff 85 C
    * - sample, bottom
      - 0.3 / 0.13
      - 10 time constants within the 0.6 us track at ss 0 C and 0.5 V
@@ -179,7 +191,7 @@ Devices
      - 0.3 / 0.13
      - smallest, checked below
    * - ramp switch
-     - 0.6 / 0.13 each
+     - 0.7 / 0.13 each
      - ramp current drop within 10 mV from Vota to Vota + 0.5 V at ss 0 C
    * - comparator input, hold
      - 0.3 / 0.13
@@ -187,6 +199,13 @@ Devices
    * - pair finger
      - 10 / 4, two a branch
      - 48 nA per um, held at 10 um; 80 um2 of gate a branch
+
+The replica node carries more than the diode's own noise. The bench amplifier
+that holds SREF in the ``.noise`` run is ideal, so the reference PMOS passes its
+channel noise undegenerated, and the node's noise comes to 1.2 to 1.4 kT/C
+rather than the 0.75 kT/C of a diode in weak inversion that the first estimate
+takes. A real amplifier holds SREF only within its loop bandwidth, so this is
+on the safe side.
 
 Headroom at ss 0 C and 0.5 V, from the device tables:
 
@@ -197,22 +216,22 @@ Headroom at ss 0 C and 0.5 V, from the device tables:
      - Value
      - Limit
    * - sample and bottom switch, (Ron + Ron) x Cs
-     - 29.5 ns
+     - 29.4 ns
      - 60 ns
    * - level shift settling to 0.1%, 7 Ron Cs
-     - 38.3 ns
+     - 39.9 ns
      - 100 ns
    * - diode switch drop at the ramp current
-     - 3.1 mV
+     - 3.3 mV
      - 10 mV
    * - ramp switch drop, worst of Vota, Vota + 0.25 V, Vota + 0.5 V
-     - 9.5 mV
+     - 8.8 mV
      - 10 mV
    * - gate line PB
      - 0.316 V
      - 0.2 V or more
    * - ramp PMOS source-drain voltage at Vota
-     - 0.526 V
+     - 0.517 V
      - vdsat 0.105 V + 0.05 V
 
 Layout
@@ -230,7 +249,7 @@ is routed under Cs. Every port is labelled on metal in the top cell.
 
 From ``signoff run signoff/vtc.toml`` on the same build: the kit's DRC deck
 finds no violation, LVS matches 29 devices and 20 ports, the cell measures
-9,898 um2 and its extracted wiring holds 345 fF.
+10,596 um2 and its extracted wiring holds 348 fF.
 
 Ramp on the extraction
 ----------------------
@@ -247,56 +266,77 @@ come from ``signoff run signoff/vtc.toml`` (``build/signoff/vtc/spec/core_ramp``
    :header-rows: 1
 
    * - Corner
-     - Ramp (us)
+     - Ramp at 500 mV (us)
      - Error against C x 0.5 V / I (%)
+     - Ramp from the slope (us)
+     - Offset at START (ns)
      - INL (LSB)
      - Stored at 50 / 275 / 500 mV (mV)
      - Stored, off the line (LSB)
    * - tt_0
-     - 0.7026
-     - -2.42
+     - 0.7030
+     - -1.95
+     - 0.7180
+     - -15.0
      - 0.019
-     - 44.41 / 269.36 / 494.34
+     - 44.77 / 269.72 / 494.70
      - -0.014
    * - tt_85
-     - 0.7151
-     - -0.68
+     - 0.7156
+     - -1.70
+     - 0.7292
+     - -13.6
      - 0.012
-     - 45.50 / 270.46 / 495.43
+     - 45.94 / 270.90 / 495.87
      - -0.005
    * - ss_0
-     - 0.8512
-     - -2.20
-     - 0.021
-     - 44.32 / 269.27 / 494.27
+     - 0.8516
+     - -1.74
+     - 0.8682
+     - -16.6
+     - 0.024
+     - 44.64 / 269.60 / 494.59
      - -0.021
    * - ss_85
-     - 0.8662
-     - -0.48
-     - 0.020
-     - 45.33 / 270.29 / 495.28
+     - 0.8667
+     - -1.51
+     - 0.8817
+     - -15.0
+     - 0.019
+     - 45.73 / 270.69 / 495.68
      - -0.014
    * - ff_0
-     - 0.5680
-     - -2.72
-     - 0.009
-     - 44.46 / 269.41 / 494.36
+     - 0.5684
+     - -2.25
+     - 0.5820
+     - -13.7
+     - 0.016
+     - 44.86 / 269.81 / 494.76
      - 0.000
    * - ff_85
-     - 0.5784
-     - -0.94
+     - 0.5788
+     - -1.95
+     - 0.5912
+     - -12.4
      - 0.008
-     - 45.63 / 270.59 / 495.54
+     - 46.12 / 271.08 / 496.03
      - 0.007
 
 The rows core_ramp (0.5 to 1.0 us), core_slope_prediction (25%) and core_inl
 (1 LSB) hold at every corner. The shortest ramp, 0.568 us at ff 0 C, leaves 14%
-to the lower limit. The INL of 0.008 to 0.021 LSB is close to that of the
+to the lower limit. The INL of 0.008 to 0.024 LSB is close to that of the
 topology with ideal switches and an ideal source (0.013 to 0.018 LSB at
-tt 27 C, ss 0 C and ff 85 C), so the drawn switches and the pair add little. The simulated ramp is 0.5 to 2.7% shorter than C x 0.5 V / I,
-more at 0 C. Where that comes from has not been looked into.
+tt 27 C, ss 0 C and ff 85 C), so the drawn switches and the pair add little.
 
-The stored voltage lies 4.4 to 5.7 mV below VIN at every input. The level shift
+The ramp at 500 mV is 1.5 to 2.3% shorter than C x 0.5 V / I, while the
+full-scale ramp from the slope of the endpoint line lies 0.14 to 0.18% above it.
+The difference is an offset of -12 to -17 ns at START. The diode switch opens
+10 ns before the ramp switch closes, and in that gap the ramp current already
+charges the gate node, which counts towards the ramp, so about 10 ns of the
+offset is expected. The rest has not been traced. The offset is the same for
+every input, so it leaves the INL alone.
+
+The stored voltage lies 3.9 to 5.4 mV below VIN at every input. The level shift
 lifts BOT from VSS to Vota while TOP floats, and the top plate's parasitic takes
 its share of the step. The offset is the same for every input (at most
 0.021 LSB off the line). By charge conservation the crossing follows the charge
@@ -318,5 +358,5 @@ Open points
   directly in the ramp. It lies outside the noise row (the voltage across Cs)
   and outside the comparator's share, and the edge_noise row will carry it. It
   is not estimated here.
-* The replica's noise is sized from 0.75 kT/C, not from a ``.noise`` of the
-  node. The comparator's hold check will judge it.
+* The replica's noise comes from a ``.noise`` run with an ideal amplifier on
+  SREF. The comparator's hold check will judge it with the real amplifier.
