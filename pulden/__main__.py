@@ -10,7 +10,7 @@ from pulden.devices import DeviceError
 from pulden.ngspice import SimulationError
 from pulden.noise import NoiseError
 from pulden.vtc import core, isrc
-from pulden.vtc.size import prediction, replica_noise_runner, size_vtc, source_noise_runner
+from pulden.vtc.size import SizingError, prediction, replica_noise_runner, size_vtc, source_noise_runner
 from pulden.writers.files import replace_atomically
 from pulden.writers.gds import LayoutToolError, write_gds
 from pulden.writers.lef import LefError, write_lef
@@ -74,7 +74,7 @@ def main(argv=None):
     except (DeviceError, CircuitError, CornerError) as error:
         print(f"pulden: bad input: {error}", file=sys.stderr)
         return 2
-    except (LayoutToolError, LefError, SimulationError, TableError, NoiseError) as error:
+    except (LayoutToolError, LefError, SimulationError, TableError, NoiseError, SizingError) as error:
         print(f"pulden: {error}", file=sys.stderr)
         return 1
 

@@ -157,7 +157,7 @@ class GateLineTest(unittest.TestCase):
 
     def test_missing_corner_in_tables_fails(self):
         tables = FakeTables(cmim={"hot": 0.9}, rppd={"hot": 0.9})
-        with self.assertRaisesRegex(ValueError, "ss_0"):
+        with self.assertRaisesRegex(size.SizingError, "ss_0"):
             size_vtc((HOT, COLD), tables, fixed_source({"hot": 0.35, "ss_0": 0.6}), kt_over_c_replica())
 
 

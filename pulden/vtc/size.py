@@ -168,7 +168,7 @@ def size_vtc(corners, tables, source_noise, replica_noise, targets=Targets()):
     names = [corner.name for corner in corners]
     missing = [name for name in names if name not in tables.corners]
     if missing:
-        raise ValueError(f"the device tables lack the corners {', '.join(missing)}")
+        raise SizingError(f"the device tables lack the corners {', '.join(missing)}")
     vdd = corners[0].vdd
     vin = targets.span
 
