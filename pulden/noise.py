@@ -122,6 +122,30 @@ def _interpolate(frequencies, density, frequency):
 
 # SOURCE NOISE
 
+def _bench_arguments(netlist, vota, vdd, sref, output):
+    vdd = _number("vdd", vdd)
+    for name, value in (("vota", vota), ("sref", sref)):
+        if not 0 < _number(name, value) < vdd:
+            raise NoiseError(f"{name} = {value!r} must lie between 0 and vdd = {vdd:g}")
+    for name, value in (("netlist", netlist), ("output", output)):
+        if not str(value) or any(character.isspace() for character in str(value)):
+            raise NoiseError(f"{name} path {str(value)!r} is empty or holds a space")
+    return vdd
+
+
+def _run_folder(netlist, folder, name):
+    """Resolved netlist, run folder and output path of one .noise run; an old output is removed."""
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise NoiseError(f"no netlist at {netlist}")
+    folder = Path(folder)
+    output = folder / f"{name}.noise"
+
+    # A stale output of an earlier run must not pass for this one.
+    output.unlink(missing_ok=True)
+    return netlist, folder, output
+
+
 def source_noise_deck(netlist, header, vota, vdd, sref, output):
     """Deck text for .noise of the vtc_isrc pair, its DRAMP current as the output.
 
@@ -131,13 +155,7 @@ def source_noise_deck(netlist, header, vota, vdd, sref, output):
     the one-sided current noise in A/sqrt(Hz). The deck prints the operating
     current as `current = value` (A).
     """
-    vdd = _number("vdd", vdd)
-    for name, value in (("vota", vota), ("sref", sref)):
-        if not 0 < _number(name, value) < vdd:
-            raise NoiseError(f"{name} = {value!r} must lie between 0 and vdd = {vdd:g}")
-    for name, value in (("netlist", netlist), ("output", output)):
-        if not str(value) or any(character.isspace() for character in str(value)):
-            raise NoiseError(f"{name} path {str(value)!r} is empty or holds a space")
+    vdd = _bench_arguments(netlist, vota, vdd, sref, output)
 
     return "\n".join([
         "* vtc_isrc output noise, written by pulden.noise.source_noise_deck",
@@ -222,16 +240,9 @@ def measure_source(netlist, corner, vota, ramp_time, folder, vdd=None):
     Returns current (A), density (band-averaged Si, A^2/Hz), band (Hz), vcur (V),
     the corner's name and the path of the deck.
     """
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise NoiseError(f"no netlist at {netlist}")
     vdd = corner.vdd if vdd is None else vdd
-    folder = Path(folder)
     name = f"source_noise_{corner.name}"
-    output = folder / f"{name}.noise"
-
-    # A stale output of an earlier run must not pass for this one.
-    output.unlink(missing_ok=True)
+    netlist, folder, output = _run_folder(netlist, folder, name)
 
     deck = source_noise_deck(netlist, corner.header(models_folder()), vota, vdd, SOURCE_FRACTION * vdd, output.name)
     figures = run_deck(deck, folder, name)
@@ -252,13 +263,7 @@ def replica_noise_deck(netlist, header, vota, vdd, sref, replica, decoupling, ou
     loop. The ramp drain sits at vota. wrdata writes the density at CMP_N in
     V/sqrt(Hz) to output.
     """
-    vdd = _number("vdd", vdd)
-    for name, value in (("vota", vota), ("sref", sref)):
-        if not 0 < _number(name, value) < vdd:
-            raise NoiseError(f"{name} = {value!r} must lie between 0 and vdd = {vdd:g}")
-    for name, value in (("netlist", netlist), ("output", output)):
-        if not str(value) or any(character.isspace() for character in str(value)):
-            raise NoiseError(f"{name} path {str(value)!r} is empty or holds a space")
+    vdd = _bench_arguments(netlist, vota, vdd, sref, output)
     mos = " ".join(f"{key}={value}" for key, value in replica.spice_params().items())
     cap = " ".join(f"{key}={value}" for key, value in decoupling.spice_params().items())
 
@@ -300,14 +305,9 @@ def measure_replica(netlist, corner, vota, replica, decoupling, folder, vdd=None
 
     Returns rms (V, 1 kHz to 1 GHz), the node's voltage, the corner's name and the deck.
     """
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise NoiseError(f"no netlist at {netlist}")
     vdd = corner.vdd if vdd is None else vdd
-    folder = Path(folder)
     name = f"replica_noise_{corner.name}"
-    output = folder / f"{name}.noise"
-    output.unlink(missing_ok=True)
+    netlist, folder, output = _run_folder(netlist, folder, name)
 
     deck = replica_noise_deck(netlist, corner.header(models_folder()), vota, vdd, SOURCE_FRACTION * vdd,
                               replica, decoupling, output.name)
