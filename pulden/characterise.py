@@ -305,6 +305,12 @@ class _Run:
         return {"corner": self.corner.name, "deck": self.deck_path(name), **values}
 
 
+def _check_forced(forced_currents, simulated_currents, tolerance, what):
+    for forced, simulated in zip(forced_currents, simulated_currents):
+        if abs(simulated / forced - 1) > tolerance:
+            raise SimulationError(f"{what} {simulated:.4g} A against {forced:.4g} A forced")
+
+
 def _nmos_diode(run):
     deck, vectors = diode_deck(run.corner, run.models)
     run.run("nmos_diode", deck, "nmos_diode.txt")
@@ -317,11 +323,8 @@ def _nmos_diode(run):
         instance = f"XM{index}"
         currents = [density * width * 1e-6 for density in grid]
         channel = columns[_op(instance, "nmos", "ids")]
-        for forced, simulated in zip(currents, channel):
-            if abs(simulated / forced - 1) > DIODE_CURRENT_TOLERANCE:
-                raise SimulationError(
-                    f"nmos_diode at {run.corner.name}, W = {width:g} um, L = {length:g} um: channel "
-                    f"current {simulated:.4g} A against {forced:.4g} A forced")
+        _check_forced(currents, channel, DIODE_CURRENT_TOLERANCE,
+                      f"nmos_diode at {run.corner.name}, W = {width:g} um, L = {length:g} um: channel current")
         figures = {f"{figure}_{DIODE_UNITS[figure]}": columns[_op(instance, "nmos", figure)]
                    for figure in DIODE_FIGURES}
         entries.append(run.entry(
@@ -371,11 +374,8 @@ def _pmos_pair(run):
     for index, drain in enumerate(PAIR_DRAIN_V):
         instance = f"XP{index}"
         currents = [density * PAIR_W_UM * 1e-6 for density in grid]
-        for forced, simulated in zip(currents, columns[f"i(vm{index})"]):
-            if abs(simulated / forced - 1) > FORCED_CURRENT_TOLERANCE:
-                raise SimulationError(
-                    f"pmos_pair at {run.corner.name}, drain at {drain:g} V: drain current "
-                    f"{simulated:.4g} A against {forced:.4g} A forced")
+        _check_forced(currents, columns[f"i(vm{index})"], FORCED_CURRENT_TOLERANCE,
+                      f"pmos_pair at {run.corner.name}, drain at {drain:g} V: drain current")
         vsg = [PAIR_SOURCE_V - gate for gate in columns[f"v(g{index})"]]
         if not all(0 < value < PAIR_SOURCE_V + run.corner.vdd for value in vsg):
             raise SimulationError(f"pmos_pair at {run.corner.name}: Vsg out of range {vsg}")

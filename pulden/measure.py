@@ -188,17 +188,16 @@ def core_ramp(folder, corner, prediction=PREDICTION):
     ramp = full_scale_ramp(conversions)
     signed = prediction_error_pct(ramp, predicted_ramp(corner, prediction))
 
-    # INL OF THE CROSSING TIME
-    first, last = _at(conversions, FIRST), _at(conversions, LAST)
-    time_lsb = (last.ramp - first.ramp) / (LAST - FIRST) * LSB
-    if not time_lsb > 0:
-        raise MeasureError(f"the ramp at {LAST * 1e3:g} mV is not longer than at {FIRST * 1e3:g} mV")
-    inl, where = endpoint_inl(inputs, [conversion.ramp for conversion in conversions], time_lsb)
-
     # SLOPE AND OFFSET
     # The endpoint line gives the full-scale ramp free of the fixed offset at START.
+    first, last = _at(conversions, FIRST), _at(conversions, LAST)
     slope = (last.ramp - first.ramp) / (LAST - FIRST)
+    if not slope > 0:
+        raise MeasureError(f"the ramp at {LAST * 1e3:g} mV is not longer than at {FIRST * 1e3:g} mV")
     offset = last.ramp - slope * LAST
+
+    # INL OF THE CROSSING TIME
+    inl, where = endpoint_inl(inputs, [conversion.ramp for conversion in conversions], slope * LSB)
 
     # STORED VOLTAGE
     points = [_at(conversions, level) for level in (FIRST, MIDDLE, LAST)]

@@ -133,6 +133,20 @@ def _bench_arguments(netlist, vota, vdd, sref, output):
     return vdd
 
 
+def _bench_head(header, netlist, vdd, sref):
+    """Models, the pair's netlist, the supply and the ideal amplifier that holds SREF."""
+    return [
+        header.strip(),
+        f".include {netlist}",
+        "",
+        "* BENCH",
+        f"VVDD VDD 0 {vdd:g}",
+        "* The noise input needs an AC value, or ngspice 45 aborts the sweep.",
+        f"VSET SREF_SET 0 {sref:.6g} ac 1",
+        f"EPB PB 0 SREF_SET SREF {BENCH_GAIN:g}",
+    ]
+
+
 def _run_folder(netlist, folder, name):
     """Resolved netlist, run folder and output path of one .noise run; an old output is removed."""
     netlist = Path(netlist).resolve()
@@ -159,14 +173,7 @@ def source_noise_deck(netlist, header, vota, vdd, sref, output):
 
     return "\n".join([
         "* vtc_isrc output noise, written by pulden.noise.source_noise_deck",
-        header.strip(),
-        f".include {netlist}",
-        "",
-        "* BENCH",
-        f"VVDD VDD 0 {vdd:g}",
-        "* The noise input needs an AC value, or ngspice 45 aborts the sweep.",
-        f"VSET SREF_SET 0 {sref:.6g} ac 1",
-        f"EPB PB 0 SREF_SET SREF {BENCH_GAIN:g}",
+        *_bench_head(header, netlist, vdd, sref),
         f"VDREF DREF 0 {vota:g}",
         f"VOTA OTA 0 {vota:g}",
         "VRAMP DRAMP OTA 0",
@@ -269,14 +276,7 @@ def replica_noise_deck(netlist, header, vota, vdd, sref, replica, decoupling, ou
 
     return "\n".join([
         "* Vota replica noise, written by pulden.noise.replica_noise_deck",
-        header.strip(),
-        f".include {netlist}",
-        "",
-        "* BENCH",
-        f"VVDD VDD 0 {vdd:g}",
-        "* The noise input needs an AC value, or ngspice 45 aborts the sweep.",
-        f"VSET SREF_SET 0 {sref:.6g} ac 1",
-        f"EPB PB 0 SREF_SET SREF {BENCH_GAIN:g}",
+        *_bench_head(header, netlist, vdd, sref),
         f"VOTA DRAMP 0 {vota:g}",
         "xdut VDD PB SREF CMP_N DRAMP vtc_isrc",
         f"XMREP CMP_N CMP_N 0 0 {replica.model} {mos}",
