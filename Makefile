@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 VIEWS := views
 
-.PHONY: all test unit signoff views clean
+.PHONY: all test unit signoff views guard-ring clean
 
 all:
 	$(PYTHON) -m pulden build --out $(BUILD)
@@ -24,6 +24,9 @@ signoff: all
 views: all
 	cp $(BUILD)/vtc_isrc/vtc_isrc.spice $(BUILD)/vtc_isrc/vtc_isrc.lef $(VIEWS)/
 	cp $(BUILD)/vtc_core/vtc_core.spice $(BUILD)/vtc_core/vtc_core.lef $(VIEWS)/
+
+guard-ring: all
+	klayout -b -r rules/guard_ring.drc -rd input=$(BUILD)/vtc_isrc/vtc_isrc.gds -rd cell=vtc_isrc
 
 clean:
 	rm -rf $(BUILD)

@@ -85,3 +85,52 @@ on Metal2, where ``vtc_core`` meets them.
 From ``signoff run signoff/vtc.toml`` on the build of the drawn Cs: the kit's
 DRC deck finds no violation, LVS matches 16 devices and 5 ports, the cell
 measures 4,277 um2 and its extracted wiring holds 283 fF.
+
+Guard-ring rule
+---------------
+
+Our own KLayout deck, ``rules/guard_ring.drc``, checks the PMOS row of the pair
+on the flattened cell. A PMOS gate is GatPoly over Activ with pSD in the N-well,
+and ntap is Activ without pSD or nSD block in the N-well, on the kit's layer
+numbers. Gates whose y extents overlap form one row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Fails when
+   * - ring
+     - a gate is not inside a hole of the merged ntap. A closed ring always has
+       such a hole, and a ring with a gap of any width has none.
+   * - dummy
+     - the outermost gate at either end of a row is not a dummy. A dummy is a
+       gate whose merged GatPoly holds no other gate, as drawn by the generator,
+       where each dummy has its own short poly to its drain and the four fingers
+       share the PB bar.
+   * - symmetry
+     - a gate has no gate of the same kind (dummy or finger) at its mirror
+       position about the row's centre, with every edge within 0.005 um (one
+       grid step). The centre is halfway between the outer edges of the two end
+       gates.
+
+The deck prints one line per finding and ends with ``guard_ring: PASS`` or
+``guard_ring: FAIL`` followed by what failed (ring open, end device not a
+dummy, row not symmetric). It also fails when it
+cannot run, for a missing or unreadable GDS, a missing cell, no ntap or no PMOS
+gate. The exit status is 0 for a pass, 1 for findings and 2 when the deck cannot
+run.
+
+``make guard-ring`` builds the cells and runs ``klayout -b -r
+rules/guard_ring.drc -rd input=build/vtc_isrc/vtc_isrc.gds -rd cell=vtc_isrc``.
+On the build of the drawn Cs it printed:
+
+.. code-block:: text
+
+   guard_ring: vtc_isrc has 6 PMOS gates in 1 row, 2 of them dummies
+   guard_ring: PASS
+
+The tests draw small rows in a ring and run the deck on them. A 5 nm ring gap
+fails, a missing dummy fails at either end, and an inner finger moved by 10 nm
+fails while one moved by 5 nm passes. The fault ``guard_ring_gap`` shortens the
+right piece of the ntap ring by 5 nm, and the deck then reports all six gates of
+the built cell as not enclosed.

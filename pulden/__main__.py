@@ -8,6 +8,7 @@ from pulden.circuit import CircuitError
 from pulden.corners import LIMITS, CornerError, read_corners
 from pulden.devices import DeviceError
 from pulden.ngspice import SimulationError
+from pulden.hold import HoldError, predict_noise
 from pulden.noise import NoiseError
 from pulden.vtc import core, isrc
 from pulden.vtc.size import SizingError, prediction, replica_noise_runner, size_vtc, source_noise_runner
@@ -56,6 +57,10 @@ def build(out, limits=LIMITS, workers=2):
     write_views(out / "vtc_core", core_cell, core.placement(devices, core_cell), core.PORTS)
 
     report = prediction(sizing, limits)
+    report["noise"], overlays = predict_noise(corners, out / "vtc_core" / "vtc_core.spice", sizing.corners,
+                                              out / "vtc" / "hold", workers)
+    for name, text in overlays.items():
+        replace_atomically(out / "vtc" / "overlay" / f"{name}.sp", text)
     replace_atomically(out / "vtc" / "prediction.json", json.dumps(report, indent=1) + "\n")
     return sizing, report
 
@@ -74,7 +79,8 @@ def main(argv=None):
     except (DeviceError, CircuitError, CornerError) as error:
         print(f"pulden: bad input: {error}", file=sys.stderr)
         return 2
-    except (LayoutToolError, LefError, SimulationError, TableError, NoiseError, SizingError) as error:
+    except (LayoutToolError, LefError, SimulationError, TableError, NoiseError, SizingError,
+            HoldError) as error:
         print(f"pulden: {error}", file=sys.stderr)
         return 1
 
@@ -85,6 +91,9 @@ def main(argv=None):
           f"bound {bound['sigma_uv']:.1f} uV against {report['targets']['noise_uv']:.0f} uV")
     print(f"vtc_isrc: I = {devices.pair.current * 1e6:.4f} uA, "
           f"R = {devices.pair.unit_resistance / 1e6:.4f} Mohm, rppd area {devices.pair.rppd_area_um2:.0f} um2")
+    worst = report["noise"]["worst"]
+    print(f"vtc: predicted noise at {worst['corner']}: sampled {worst['sampled_uv']:.1f} uV, "
+          f"slope {worst['slope_uv']:.1f} uV, total {worst['total_uv']:.1f} uV at the end of a full-scale slope")
     for miss in report["misses"]:
         print(f"pulden: missed target: {miss}")
     return 0

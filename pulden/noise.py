@@ -1,5 +1,8 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from pulden.ngspice import models_folder, run_deck
 from pulden.vtc.isrc import SOURCE_FRACTION
@@ -14,6 +17,10 @@ START = 1e3  # Hz
 STOP = 1e9  # Hz
 SWEEP_POINTS = POINTS_PER_DECADE * round(math.log10(STOP / START)) + 1
 BENCH_GAIN = 1e4  # ideal amplifier driving PB
+
+# The noise bench's conversions, for the predicted terms
+NOISE_REALISATIONS = 200
+CONVERSION_PERIOD = 2e-6  # s
 
 
 class NoiseError(ValueError):
@@ -317,3 +324,214 @@ def measure_replica(netlist, corner, vota, replica, decoupling, folder, vdd=None
     frequencies, density = read_noise(output)
     return {"rms": total_rms(frequencies, density), "vota": figures["replica"],
             "corner": corner.name, "deck": folder / f"{name}.sp"}
+
+
+# FIT
+
+@dataclass(frozen=True)
+class Fit:
+    """One-sided density white + flicker / f, fitted over low to high (Hz)."""
+    white: float  # unit^2/Hz
+    flicker: float  # unit^2
+    low: float
+    high: float
+    worst: float  # largest relative deviation from the data in the band
+
+    def density(self, frequency):
+        return self.white + self.flicker / frequency
+
+    def corner(self):
+        """Frequency in Hz where the 1/f term equals the white one."""
+        return self.flicker / self.white if self.white > 0 else math.inf
+
+
+def _series(frequencies, density):
+    frequencies = [_number("frequency", value) for value in frequencies]
+    density = [_number("density", value, positive=False) for value in density]
+    if any(value < 0 for value in density):
+        raise NoiseError("a power density is negative")
+    if len(frequencies) != len(density):
+        raise NoiseError(f"{len(frequencies)} frequencies against {len(density)} densities")
+    if not frequencies:
+        raise NoiseError("no noise data")
+    for before, after in zip(frequencies, frequencies[1:]):
+        if after <= before:
+            raise NoiseError(f"frequencies do not increase at {before:g} Hz, {after:g} Hz")
+    return frequencies, density
+
+
+def fit_density(frequencies, density, high, low=START):
+    """Least-squares fit of white + flicker / f, in relative error, to the points from low to high.
+
+    Neither term may be negative: a density that falls with frequency faster than
+    1/f, or one that rises, is fitted as well as one term alone allows.
+    """
+    frequencies, density = _series(frequencies, density)
+    low, high = _number("low", low), _number("high", high)
+    points = [(f, s) for f, s in zip(frequencies, density) if low * (1 - 1e-9) <= f <= high * (1 + 1e-9)]
+    if len(points) < 3:
+        raise NoiseError(f"only {len(points)} points lie in the band {low:g} to {high:g} Hz")
+    if any(s <= 0 for _, s in points):
+        raise NoiseError(f"a density in the band {low:g} to {high:g} Hz is zero")
+
+    # Normal equations of sum(((a + b / f) / s - 1)^2)
+    u = [1 / s for _, s in points]
+    v = [1 / (f * s) for f, s in points]
+    uu, uv, vv = sum(x * x for x in u), sum(x * y for x, y in zip(u, v)), sum(y * y for y in v)
+    determinant = uu * vv - uv * uv
+    white = (sum(u) * vv - sum(v) * uv) / determinant
+    flicker = (sum(v) * uu - sum(u) * uv) / determinant
+    if flicker < 0:
+        white, flicker = sum(u) / uu, 0.0
+    elif white < 0:
+        white, flicker = 0.0, sum(v) / vv
+
+    worst = max(abs((white + flicker / f) / s - 1) for f, s in points)
+    return Fit(white, flicker, low, high, worst)
+
+
+# TRNOISE
+
+# trnoise(NA NT) gives a one-sided white density 2 NA^2 NT, and its 1/f part at
+# alpha 1 gives NAMP^2 / (pi f), the low-frequency limit of Kasdin's generator.
+FLICKER_GAIN = 1 / math.pi
+STEPS_PER_WINDOW = 25  # trnoise points in a full-scale ramp
+STEPS_PER_TIME_CONSTANT = 10  # trnoise points in the sampling network's time constant
+
+
+def trnoise(fit, step):
+    """The trnoise function of ngspice that injects the fitted density with points step s apart."""
+    step = _number("step", step)
+    amplitude = math.sqrt(fit.white / (2 * step))
+    if fit.flicker > 0:
+        return f"trnoise({amplitude:.6g} {step:.6g} 1 {math.sqrt(fit.flicker / FLICKER_GAIN):.6g})"
+    return f"trnoise({amplitude:.6g} {step:.6g} 0 0)"
+
+
+@dataclass(frozen=True)
+class OverlaySource:
+    """One source of a corner's overlay: a voltage in series from minus to plus, or a current from plus to minus."""
+    name: str
+    kind: str  # "voltage" or "current"
+    plus: str
+    minus: str
+    fit: Fit
+    step: float  # s
+
+    def lines(self):
+        label = self.name.upper()
+        if self.kind == "voltage":
+            return [f"VN_{label} {self.plus} {self.minus} dc 0 {trnoise(self.fit, self.step)}"]
+        if self.kind == "current":
+            # A voltage source drives a transconductor, because ngspice's trnoise
+            # current source can stop drawing new values when another source's
+            # breakpoint moves its time point.
+            control = f"n_{self.name}"
+            return [f"VN_{label} {control} 0 dc 0 {trnoise(self.fit, self.step)}",
+                    f"GN_{label} {self.plus} {self.minus} {control} 0 1"]
+        raise NoiseError(f"overlay source {self.name} has kind {self.kind!r}, not voltage or current")
+
+
+# Nets of the converter's overlay, inner nets of the device under test xdut. The
+# sampling source lies between the bench's input and the converter's VIN.
+OVERLAY_NETS = {
+    "sampling": ("xdut_vin", "vin"),
+    "ramp": ("xdut.GATE", "0"),
+    "mn1": ("xdut.DRAIN", "0"),
+}
+
+
+def overlay_sources(fits, cs, ramp_time, temp_c, nets=None):
+    """The overlay's sources from the fits of one corner (sampling, ramp, mn1).
+
+    The sampling source takes ten points in the network's time constant, which
+    its white density gives as 4kT R with R Cs. The currents take fifty points in
+    a full-scale ramp.
+    """
+    nets = OVERLAY_NETS if nets is None else nets
+    window_step = _number("ramp_time", ramp_time) / STEPS_PER_WINDOW
+    sources = []
+    for name in ("sampling", "ramp", "mn1"):
+        if name not in fits:
+            raise NoiseError(f"no fit for the overlay source {name}")
+        if name not in nets:
+            raise NoiseError(f"no nets for the overlay source {name}")
+        fit = fits[name]
+        if name == "sampling":
+            resistance = fit.white / (4 * BOLTZMANN * kelvin(temp_c))
+            step = min(resistance * _number("cs", cs) / STEPS_PER_TIME_CONSTANT, window_step)
+            kind = "voltage"
+        else:
+            step, kind = window_step, "current"
+        if fit.white <= 0:
+            raise NoiseError(f"the {name} fit has no white density")
+        sources.append(OverlaySource(name, kind, *nets[name], fit, step))
+    return sources
+
+
+def overlay_text(corner_name, sources):
+    """A corner's overlay as deck lines, to be included beside the device under test."""
+    lines = [f"* noise overlay at {corner_name}, written by pulden.noise.overlay_text"]
+    for source in sources:
+        fit = source.fit
+        lines.append(f"* {source.name}: {fit.white:.4e} + {fit.flicker:.4e} / f, fitted over "
+                     f"{fit.low:g} to {fit.high:g} Hz, worst deviation {fit.worst * 100:.1f}%")
+        lines += source.lines()
+    return "\n".join(lines) + "\n"
+
+
+# WINDOW WEIGHTING
+
+GRID_PER_LOBE = 8  # points across the narrowest lobe of the realisation mean
+DENSE_PERIODS = 100  # above 100 / period the weights are taken as their means
+
+
+def _log_interpolator(frequencies, density):
+    logs = numpy.log(frequencies)
+    values = numpy.log(numpy.maximum(density, 1e-300))
+    return lambda f: numpy.exp(numpy.interp(numpy.log(f), logs, values))
+
+
+def window_variance(frequencies, density, window, count, period):
+    """Expected spread squared (ddof 1) over count realisations period s apart.
+
+    Each realisation sees the noise of one-sided density through a window: its
+    value at an instant for window 0, or its integral over window s. The
+    spread is taken about the realisations' own mean, which removes what the mean
+    of count values period apart passes. The density is interpolated in log-log
+    and taken as zero outside the data.
+    """
+    frequencies, density = _series(frequencies, density)
+    window = _number("window", window, positive=False)
+    period = _number("period", period)
+    if window < 0:
+        raise NoiseError(f"window = {window!r} is negative")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+        raise NoiseError(f"count = {count!r} must be an integer of at least 2")
+    if window > period:
+        raise NoiseError(f"window {window:g} s is longer than the period {period:g} s")
+    interpolate = _log_interpolator(numpy.array(frequencies), numpy.array(density))
+
+    def mean_pass(f):
+        denominator = count * numpy.sin(numpy.pi * f * period)
+        numerator = numpy.sin(numpy.pi * f * count * period)
+        small = numpy.abs(denominator) < 1e-12 * count
+        ratio = numpy.where(small, 1.0, numerator / numpy.where(small, 1.0, denominator))
+        return ratio * ratio
+
+    def window_power(f):
+        return numpy.ones_like(f) if window == 0 else (window * numpy.sinc(f * window)) ** 2
+
+    low, high = frequencies[0], frequencies[-1]
+    split = min(high, DENSE_PERIODS / period)
+    total = 0.0
+    if split > low:
+        grid = numpy.arange(low, split, 1 / (GRID_PER_LOBE * count * period))
+        grid = numpy.append(grid, split)
+        weight = window_power(grid) * (1 - mean_pass(grid))
+        total += numpy.trapezoid(interpolate(grid) * weight, grid)
+    if high > split:
+        grid = numpy.geomspace(split, high, 2000)
+        mean_window = numpy.ones_like(grid) if window == 0 else 1 / (2 * (numpy.pi * grid) ** 2)
+        total += numpy.trapezoid(interpolate(grid) * mean_window * (1 - 1 / count), grid)
+    return float(total) * count / (count - 1)
