@@ -6,9 +6,10 @@ OTA MN1 and discharges it with a degenerated PMOS current, so the time from
 START to OUT is proportional to VIN. Three rounds of review of the plan (Pulden
 architecture) gave the 18 findings of Design review of the VTC plan, and the
 plan was changed for each. Built so far are the current-source pair
-``vtc_isrc``, the device tables, the noise arithmetic, ``size_vtc`` and the core
-``vtc_core`` with its ``core_ramp`` bench. Every other cover is not built yet
-and stands open in the pending list of the sign-off.
+``vtc_isrc`` with its guard-ring rule, the device tables, the noise arithmetic,
+``size_vtc``, the core ``vtc_core`` with its ``core_ramp`` bench, and the
+per-corner noise overlay with its ``noise_hold`` bench. Every other cover is not
+built yet and stands open in the pending list of the sign-off.
 
 Findings
 --------
@@ -43,8 +44,9 @@ Findings
      - noise and noise_hold are command benches that run ``.noise`` on the
        extracted netlist at each corner and write that corner's overlay
        before the transients.
-     - Not built yet, open in the pending list (noise_hold at six corners and
-       a unit test that two corners give different overlays).
+     - noise_hold at six corners on the extraction (rows hold_sampling,
+       hold_ramp and hold_mn1), and ``tests/test_overlay.py`` (two corners
+       give different overlays). hold_ramp misses, see change E.
    * - 3\. Comparator balanced before START
      - With the comparator on MN1's drain and gate, the diode switch shorts
        its inputs until START, and a one-pole comparator reports a 50 mV
@@ -91,9 +93,12 @@ Findings
        injects at that corner, and the thesis bound serves the sizing only.
        The slope term is the spread of the change from START to the end of
        the slope, and the fault doubles its variance.
-     - Not built yet, open in the pending list (noise_prediction at six
-       corners, the noise_factor_two fault and a unit test that 41% exceeds
-       25% plus three standard errors).
+     - ``tests/test_overlay.py`` shows that twice the variance of the
+       current-source term moves the predicted slope term by 41%, more than
+       25% plus three standard errors at 200 realisations. The prediction
+       (``pulden.hold.predicted_terms``) is built. noise_prediction and the
+       noise_factor_two fault wait for the noise bench, open in the pending
+       list.
    * - 7\. Start-up prediction blind to the settling model
      - With START fixed at 0.70 us, prediction and simulation both come to
        START plus ramp plus comparator delay whenever the first conversion is
@@ -167,8 +172,7 @@ Findings
      - Every overlay source has its own hold check. MN1 is checked alone at
        the ramp operating point, with its drain at mid-scale and its current
        integrated on a capacitor equal to Cs.
-     - Not built yet, open in the pending list (MN1 hold row of noise_hold at
-       six corners).
+     - The hold_mn1 row of noise_hold at six corners on the extraction.
    * - 14\. Comparator gate charge stored on Cs
      - A 10/0.5 um PMOS comparator pair on the floating top plate and on the
        gate node moves a Vin-dependent gate charge onto Cs (0.55 pF) in hold
@@ -204,9 +208,11 @@ Findings
      - Each current source is integrated on a capacitor equal to Cs over the
        full-scale window and compared with the window-weighted ``.noise``
        density. Fits and Vcur use only the band below a few times 1/T_ramp.
-     - ``tests/test_noise.py`` covers Vcur band-averaged below 3/T_ramp. The
-       hold rows of noise_hold and the unit test of the window weighting are
-       not built yet, open in the pending list.
+     - ``tests/test_noise.py`` covers Vcur band-averaged below 3/T_ramp, and
+       ``tests/test_overlay.py`` the window weighting against S T / 2 for a
+       white density. The hold rows of noise_hold run at six corners on the
+       extraction. hold_ramp misses, because the density keeps rising above
+       the fit band (change E).
    * - 17\. Ramp current measured at a voltage it never sees
      - The ramp current feeds the gate node, which stays at Vota, but the plan
        held it at Vota + 0.25 V for settling, ``.noise`` and the hold check.
@@ -217,8 +223,10 @@ Findings
        startup bench, the ``.noise`` point and the hold check. Only MN1's
        check holds a drain at mid-scale.
      - ``tests/test_vtc_size.py`` for the check that the ramp PMOS is
-       saturated at Vota at ss 0 C. startup_prediction and the ramp-source
-       hold row are not built yet, open in the pending list.
+       saturated at Vota at ss 0 C. noise_hold holds the gate node at the Vota
+       of an operating point in track with the diode closed, at six corners
+       (row hold_ramp). startup_prediction is not built yet, open in the
+       pending list.
    * - 18\. Latches without a state at first power-up
      - With EN low the logic held OUT and its phase state. From first
        power-up a symmetric lv latch at ff 85 C solved to 0.62 V on both sides
@@ -296,3 +304,23 @@ finding.
        drawn Cs) and ``tests/test_noise.py``, whose expected failure records
        Vcur below the plan's 0.25 V. The noise row is not built yet, open in
        the pending list.
+   * - E\. Ramp-source noise above the fit band
+     - The overlay carries the white and 1/f terms fitted below 3/T_ramp. The
+       ramp source's density keeps rising above that band (1.5e-13 A/sqrt(Hz)
+       at 100 kHz, 2.5e-13 at 3.2 MHz, 4.8e-13 at 10 MHz and 8.7e-13 at
+       100 MHz, from the ``.noise`` of noise_hold at tt 0 C), and the
+       full-scale window still passes it as 1/f^2. A fifth to a third of the
+       window-weighted variance lies above the band, so the ramp source's hold
+       error is -11.5 to -17.5% against the 10% row, and a noise bench run with
+       this overlay would show too little slope noise.
+     - Medium
+     - None yet. The bound that sizes Cs takes the band average of the
+       density over linear frequency, which the rise above 1 MHz lifts, so
+       the sized Cs still covers the true slope noise. At ff 85 C the
+       window-weighted ``.noise`` of noise_hold gives a slope term of 156 uV,
+       against 172 uV in the bound. The
+       overlay needs a term for the rise, for example a high-passed white
+       source, before the noise bench can judge the noise row. Until then
+       hold_ramp stands open in the pending list with its figures.
+     - The hold_ramp row of noise_hold at six corners, open in the pending
+       list.

@@ -343,6 +343,176 @@ its share of the step. The offset is the same for every input (at most
 on the bottom plate and the gate node, which the top plate's parasitic does not
 change, so the offset does not reach the ramp.
 
+Noise overlay
+-------------
+
+ngspice adds no device noise to a transient, so the noise benches add Pulden's
+overlay: one ``trnoise`` source for each noise source that the sizing names,
+written afresh at every corner from ``.noise`` of the netlist under test.
+``pulden.hold.densities`` runs ``.noise`` at one operating point. The core
+tracks a full-scale input, the gate node is held at the corner's Vota (from an
+operating point in track with the diode closed) and MN1's drain at Vota +
+0.25 V. Each density is fitted with a white and a 1/f term from 1 kHz to
+3/T_ramp (``pulden.noise.fit_density``, least squares in relative error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 26 26
+
+   * - Source
+     - Density
+     - Overlay
+     - trnoise step
+   * - sampling network
+     - input-referred at VIN, of the Cs voltage in track
+     - voltage source in series with VIN
+     - a tenth of R Cs, with R from the white term as 4kT R
+   * - ramp source
+     - current into the gate node held at Vota
+     - current from ``xdut.GATE`` to ground
+     - T_ramp / 25
+   * - MN1
+     - current into its drain held at mid-scale
+     - current from ``xdut.DRAIN`` to ground
+     - T_ramp / 25
+
+A current source is a ``trnoise`` voltage driving a 1 S transconductor, because
+ngspice's ``trnoise`` current source can stop drawing new values when another
+source's breakpoint moves its time point. The white term becomes
+NA = sqrt(S / 2 NT) and the 1/f term K / f becomes NAMP = sqrt(pi K). The
+linear interpolation between ``trnoise`` points costs about 2% of the sampled
+variance at a tenth of R Cs and 1% of a window's variance at T_ramp / 25.
+
+The hold bench ``noise_hold`` checks each source alone against its ``.noise``
+density at every corner, on the extracted netlist. The Cs voltage is read at
+500 instants three time constants apart in track. Each current is integrated on
+a capacitor equal to Cs over the full-scale ramp, after a reset, in 1000 windows
+back to back, because MN1's 1/f noise adds its own scatter to the spread. The
+expected spread is the ``.noise`` density (10 Hz to 1 GHz) weighted by the same
+window and by what the mean of the realisations removes
+(``pulden.noise.window_variance``). The standard error of a spread is 3.2% at
+500 realisations and 2.2% at 1000. The figures below come from the run of
+noise_hold in ``signoff run signoff/vtc.toml`` on the commit that added this
+section (``build/signoff/vtc/spec/noise_hold``).
+
+.. list-table:: Hold errors, measured spread against the window-weighted ``.noise``
+   :header-rows: 1
+
+   * - Corner
+     - Sampling network, 500 (uV)
+     - Error (%)
+     - Ramp source, 1000 (uV)
+     - Error (%)
+     - MN1, 1000 (uV)
+     - Error (%)
+   * - tt_0
+     - 64.2 / 66.8
+     - -3.9
+     - 112.3 / 128.5
+     - -12.6
+     - 344.0 / 359.7
+     - -4.4
+   * - tt_85
+     - 75.3 / 76.8
+     - -1.9
+     - 124.4 / 144.7
+     - -14.1
+     - 345.9 / 353.0
+     - -2.0
+   * - ss_0
+     - 61.1 / 63.7
+     - -4.2
+     - 106.1 / 119.9
+     - -11.5
+     - 337.9 / 354.6
+     - -4.7
+   * - ss_85
+     - 70.7 / 73.2
+     - -3.4
+     - 118.4 / 135.4
+     - -12.5
+     - 338.1 / 346.8
+     - -2.5
+   * - ff_0
+     - 70.3 / 70.3
+     - 0.0
+     - 114.9 / 139.0
+     - -17.4
+     - 375.1 / 367.0
+     - +2.2
+   * - ff_85
+     - 77.3 / 80.7
+     - -4.2
+     - 128.9 / 156.2
+     - -17.5
+     - 354.8 / 362.1
+     - -2.0
+
+The sampling network and MN1 hold within the 10% rows at every corner. The
+ramp source misses. Its density keeps rising above the fit band, where the rppd
+body capacitance bypasses the degeneration, and the full-scale window still
+passes that rise as 1/f^2. A fifth to a third of the window-weighted variance
+lies above 3/T_ramp, which the white and 1/f overlay does not carry (design
+review, change E). The row hold_ramp stands open in the pending list with these
+figures.
+
+Note that ngspice 45 ignores every seed of ``trnoise``, so each run of the
+bench gives other figures. A run of ``signoff sim signoff/vtc.toml noise_hold``
+with 500 windows for the currents gave ramp-source errors of -12 to -23% and MN1
+errors of +2.4 to -7.5%.
+
+Predicted noise
+---------------
+
+``python3 -m pulden build`` runs the same ``.noise`` on the schematic netlist at
+every corner and writes the predicted terms at the end of a full-scale slope to
+``build/vtc/prediction.json``, beside the bound, with each corner's overlay in
+``build/vtc/overlay``. The sampled term is the sampling fit through the
+network's own transfer to the Cs voltage. The slope term is the ramp fit
+integrated on Cs over the full-scale ramp. Both take 200 realisations 2 us apart,
+as the noise bench will. MN1 moves the Cs voltage only through the gate node's
+capacitance and is left out.
+
+.. list-table:: Predicted terms, from the build on the commit that added this section
+   :header-rows: 1
+
+   * - Corner
+     - Sampled (uV)
+     - Slope (uV)
+     - Total (uV)
+   * - tt_0
+     - 67.2
+     - 110.1
+     - 129.0
+   * - tt_85
+     - 77.2
+     - 126.0
+     - 147.8
+   * - ss_0
+     - 64.1
+     - 104.6
+     - 122.7
+   * - ss_85
+     - 73.6
+     - 119.7
+     - 140.5
+   * - ff_0
+     - 70.7
+     - 116.4
+     - 136.2
+   * - ff_85
+     - 81.2
+     - 133.3
+     - 156.1
+
+The worst corner is ff 85 C with 156.1 uV, against the bound of 189.8 uV that
+sized Cs. The two differ because the bound takes the density averaged over
+linear frequency up to 3/T_ramp, which the rise above 1 MHz lifts, while the
+fit follows the flat part. The extracted netlist gives the same terms within
+1 uV (noise_hold prints them). Since the overlay misses the rise above the
+band, the true slope term is larger than predicted. At ff 85 C the
+window-weighted ``.noise`` gives 156.2 uV for the slope term alone.
+
 Fault
 -----
 

@@ -17,7 +17,10 @@ sample-and-ramp core with `size_vtc`: the sampling capacitor from the noise
 bound with the `.noise` density of the current source, the ramp current and the
 resistor unit from the capacitor, MN1, the Vota replica and the switches from
 the tables. It writes the design figures, each missed target and the predicted
-full-scale ramp per corner to `build/vtc/prediction.json`.
+full-scale ramp per corner to `build/vtc/prediction.json`. It then runs
+`.noise` of the core at every corner, writes each corner's noise overlay for
+the transient benches to `build/vtc/overlay/`, and adds the predicted sampled,
+slope and total noise to `prediction.json`.
 
 Built so far:
 
@@ -52,6 +55,13 @@ every corner, faults and committed views) against the locked specification
 `signoff/vtc.limits.toml`. Its last line decides: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that fails stands on its own row of
 `signoff/pending`, which `make test` prints first.
+
+Beside the kit's rules, `rules/guard_ring.drc` is a KLayout deck of the
+project's own. It checks that the gates of the current-source pair lie inside a
+closed ntap ring, with a dummy at each end of the row and the row symmetric
+about its centre. `make guard-ring` runs it on the built `vtc_isrc`, and the
+sign-off's fault `guard_ring_gap` (a gap opened in the ring generator) must make
+it fail.
 
 The LVS that `signoff` runs is Magic's extraction matched by netgen. This is
 the LVS that catches the fault `ota_diode_open` (the OTA diode switch opened in
