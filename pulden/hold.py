@@ -343,6 +343,13 @@ def spread(time, values, instants):
     return float(numpy.std(samples, ddof=1)), float(numpy.mean(samples))
 
 
+def check_mean(name, mean):
+    """An integrator whose windows end far from zero on average has its operating current left in."""
+    if not abs(mean) <= MEAN_LIMIT:
+        raise HoldError(f"the {name} integrator ends at {mean:.4g} V on average; its operating current "
+                        f"is not cancelled")
+
+
 def hold_error(measured, expected):
     """Signed error in % of a measured spread against its expected one."""
     if not (math.isfinite(measured) and math.isfinite(expected)) or expected <= 0 or measured < 0:
@@ -385,9 +392,7 @@ def run_holds(header, netlist, vdd, temp_c, cs, ramp_time, folder, counts=(SAMPL
     time, waves = read_waveform(folder / "currents.tran", 2, ends[-1])
     for name, wave in zip(("ramp", "mn1"), waves):
         measured, mean = spread(time, wave, ends)
-        if abs(mean) > MEAN_LIMIT:
-            raise HoldError(f"the {name} integrator ends at {mean:.4g} V on average; its operating current "
-                            f"is not cancelled")
+        check_mean(name, mean)
         expected = math.sqrt(noise.window_variance(frequencies, data[name], ramp_time, count, period)) / cs
         results[name] = (measured, expected, count)
 

@@ -91,17 +91,7 @@ def band(ramp_time):
 
 def band_average(frequencies, density, high, low=None):
     """Mean of a power density over low to high (Hz), trapezoids over linear frequency."""
-    frequencies = [_number("frequency", value, positive=False) for value in frequencies]
-    density = [_number("density", value, positive=False) for value in density]
-    if any(value < 0 for value in density):
-        raise NoiseError("a power density is negative")
-    if len(frequencies) != len(density):
-        raise NoiseError(f"{len(frequencies)} frequencies against {len(density)} densities")
-    if not frequencies:
-        raise NoiseError("no noise data")
-    for before, after in zip(frequencies, frequencies[1:]):
-        if after <= before:
-            raise NoiseError(f"frequencies do not increase at {before:g} Hz, {after:g} Hz")
+    frequencies, density = _series(frequencies, density, zero=True)
     low = frequencies[0] if low is None else _number("low", low, positive=False)
     high = _number("high", high, positive=False)
     if not frequencies[0] <= low < high <= frequencies[-1]:
@@ -345,8 +335,9 @@ class Fit:
         return self.flicker / self.white if self.white > 0 else math.inf
 
 
-def _series(frequencies, density):
-    frequencies = [_number("frequency", value) for value in frequencies]
+def _series(frequencies, density, zero=False):
+    """Checked lists of increasing frequencies (Hz, from 0 if zero) and non-negative densities."""
+    frequencies = [_number("frequency", value, positive=not zero) for value in frequencies]
     density = [_number("density", value, positive=False) for value in density]
     if any(value < 0 for value in density):
         raise NoiseError("a power density is negative")

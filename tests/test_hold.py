@@ -57,6 +57,13 @@ class SpreadTest(unittest.TestCase):
         with self.assertRaises(HoldError):
             spread([0, 1], [0, 1], [0.5, 1.5])
 
+    def test_integrator_mean(self):
+        hold.check_mean("ramp", 0.0099)
+        hold.check_mean("ramp", -0.0099)
+        for mean in (0.0101, -0.0101, math.nan):
+            with self.assertRaises(HoldError):
+                hold.check_mean("ramp", mean)
+
     def test_hold_error_signs(self):
         self.assertAlmostEqual(hold_error(110, 100), 10)
         self.assertAlmostEqual(hold_error(90, 100), -10)
