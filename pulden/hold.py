@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from pulden import noise
+from pulden.measure import signoff_environment
 from pulden.ngspice import SimulationError, models_folder, run_deck
 from pulden.noise import NoiseError
 from pulden.vtc import core
@@ -484,25 +484,18 @@ def corner_sizing(prediction, corner):
         raise HoldError(f"{prediction} gives no {error.args[0]} at {corner}") from None
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise HoldError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pulden.hold")
     parser.add_argument("--prediction", default=str(PREDICTION))
     arguments = parser.parse_args(argv)
 
     try:
-        corner = _environment("SIGNOFF_CORNER")
-        folder = Path(_environment("SIGNOFF_DIR"))
-        netlist = _environment("SIGNOFF_NETLIST")
-        header = f".include {_environment('SIGNOFF_HEADER')}"
-        vdd = noise._number("SIGNOFF_VDD", float(_environment("SIGNOFF_VDD")))
-        temp_c = float(_environment("SIGNOFF_TEMP"))
+        corner = signoff_environment("SIGNOFF_CORNER")
+        folder = Path(signoff_environment("SIGNOFF_DIR"))
+        netlist = signoff_environment("SIGNOFF_NETLIST")
+        header = f".include {signoff_environment('SIGNOFF_HEADER')}"
+        vdd = noise._number("SIGNOFF_VDD", float(signoff_environment("SIGNOFF_VDD")))
+        temp_c = float(signoff_environment("SIGNOFF_TEMP"))
         cs, ramp_time = corner_sizing(arguments.prediction, corner)
         report = run_holds(header, netlist, vdd, temp_c, cs, ramp_time, folder, corner=corner)
     except (HoldError, NoiseError, SimulationError, ValueError) as error:

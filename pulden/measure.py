@@ -225,10 +225,11 @@ def core_ramp(folder, corner, prediction=PREDICTION):
 BENCHES = {"core_ramp": core_ramp}
 
 
-def _environment(name):
+def signoff_environment(name):
+    """A variable that signoff sets for a post script or a command bench."""
     value = os.environ.get(name)
     if not value:
-        raise MeasureError(f"{name} is not set")
+        raise MeasureError(f"{name} is not set; the script runs under signoff")
     return value
 
 
@@ -239,7 +240,7 @@ def main(argv=None):
         return 2
     bench = argv[0]
     try:
-        figures = BENCHES[bench](_environment("SIGNOFF_DIR"), _environment("SIGNOFF_CORNER"))
+        figures = BENCHES[bench](signoff_environment("SIGNOFF_DIR"), signoff_environment("SIGNOFF_CORNER"))
     except MeasureError as error:
         print(f"pulden.measure {bench}: {error}", file=sys.stderr)
         return 1
