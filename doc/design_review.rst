@@ -311,7 +311,7 @@ finding.
        100 MHz, from the ``.noise`` of noise_hold at tt 0 C), and the
        full-scale window still passes it as 1/f^2. A fifth to a third of the
        window-weighted variance lies above the band, so the ramp source's hold
-       error is -11.5 to -17.5% against the 10% row, and a noise bench run with
+       error is -11.5 to -19.6% in two runs of the sign-off, against the 10% row, and a noise bench run with
        this overlay would show too little slope noise.
      - Medium
      - None yet. The bound that sizes Cs takes the band average of the
