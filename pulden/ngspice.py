@@ -4,7 +4,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-TIMEOUT = 600  # s, for one deck
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
@@ -41,10 +40,11 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, folder, name="deck", timeout=TIMEOUT):
+def run_deck(deck, folder, name="deck"):
     """Runs one deck in batch mode in folder and returns its printed `name = value` figures.
 
-    Any ngspice error, a non-zero exit or a time-out raises SimulationError.
+    A missing ngspice, any ngspice error or a non-zero exit raises SimulationError. The
+    run has no limit in seconds, because its length is set by the deck's time points.
     """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -54,10 +54,9 @@ def run_deck(deck, folder, name="deck", timeout=TIMEOUT):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice took more than {timeout} s on {path}") from error
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"cannot run ngspice on {path}: {error}") from error
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
     if result.returncode != 0 or re.search(r"^\s*error\b|\berror:", output, re.IGNORECASE | re.MULTILINE):

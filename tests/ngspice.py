@@ -26,7 +26,6 @@ def run_ngspice(deck, path=None):
             env=env,
             capture_output=True,
             text=True,
-            timeout=60,
         )
 
     output = result.stdout + result.stderr

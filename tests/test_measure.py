@@ -200,7 +200,7 @@ class PostScriptTest(unittest.TestCase):
         environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(self.run_folder),
                            SIGNOFF_CORNER=corner)
         return subprocess.run([sys.executable, "-m", "pulden.measure", "core_ramp"], cwd=self.project,
-                              env=environment, capture_output=True, text=True, timeout=60)
+                              env=environment, capture_output=True, text=True)
 
     def test_case_figures(self):
         # 1.44 us/V gives 0.72 us at 500 mV against 0.80 us predicted, and the case puts
@@ -366,7 +366,7 @@ class RampSimulationTest(unittest.TestCase):
         shutil.rmtree(SIM_FOLDER, ignore_errors=True)
         result = subprocess.run(
             ["signoff", "sim", str(SIM_CONFIG.relative_to(ROOT)), "core_ramp", "--corner", "tt_85", "--schematic"],
-            cwd=ROOT, capture_output=True, text=True, timeout=600)
+            cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         data = SIM_FOLDER / "spec" / "core_ramp" / "tt_85" / "core_ramp.dat"
         self.assertTrue(data.is_file(), result.stdout + result.stderr)

@@ -21,7 +21,7 @@ def kit_klayout_folder():
     return folder
 
 
-def write_gds(placement, path, timeout=600):
+def write_gds(placement, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_folder()))
@@ -32,11 +32,9 @@ def write_gds(placement, path, timeout=600):
         partial = Path(work) / path.name
         command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"placement={spec}", "-rd", f"gds={partial}"]
         try:
-            result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=timeout)
-        except FileNotFoundError as error:
+            result = subprocess.run(command, env=environment, capture_output=True, text=True)
+        except OSError as error:
             raise LayoutToolError(f"cannot run klayout: {error}") from error
-        except subprocess.TimeoutExpired as error:
-            raise LayoutToolError(f"klayout took more than {timeout} s") from error
         if result.returncode != 0 or not partial.is_file():
             message = (result.stderr.strip() or result.stdout.strip() or "no message")
             raise LayoutToolError(f"klayout failed with exit code {result.returncode}: {message}")

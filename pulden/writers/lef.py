@@ -10,7 +10,6 @@ from pulden.writers.files import replace_atomically
 
 LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 DUMP_SCRIPT = Path(__file__).with_name("klayout_dump.py")
-KLAYOUT_TIMEOUT = 600  # s
 
 
 class LefError(Exception):
@@ -63,11 +62,7 @@ def run_dump(gds, cell):
             "-rd", f"out={out}",
         ]
         try:
-            result = subprocess.run(command, capture_output=True, text=True,
-                                    timeout=KLAYOUT_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise LefError(f"klayout timed out after {KLAYOUT_TIMEOUT} s reading cell {cell} "
-                           f"from {gds}") from None
+            result = subprocess.run(command, capture_output=True, text=True)
         except OSError as error:
             raise LefError(f"cannot run klayout: {error}") from error
         if result.returncode != 0:
