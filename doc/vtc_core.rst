@@ -408,19 +408,6 @@ windows of the currents are not independent, because 1/f noise carries over
 from one window to the next. At 1000 windows, five runs of the bench gave MN1
 hold errors with a mean of -2.6% and a scatter of 2.9%, and one of them read
 -9.8% at tt 0 C, so the currents now take 2500 windows (a scatter near 1.8%).
-
-The run time of noise_hold is set by these counts. The sampling case steps
-1000 instants of three time constants, plus twenty time constants of settling,
-at a tenth of R Cs, which is 30,230 ``trnoise`` points at ss 0 C. The current
-case steps 2500 windows of the full-scale ramp and their resets at T_ramp / 25,
-which is 67,527 points. ngspice takes about five time points for each of them
-(135,000 rows in the sampling waveform and 356,000 in the currents). One corner
-took 623 to 665 s on one core, 176 to 198 s of it in the sampling case and 427
-to 465 s in the currents. This was measured with
-``taskset -c 2-7 signoff sim signoff/vtc.toml noise_hold -j 6`` on commit
-dd75337, so the six corners ran side by side with a core each. The post script
-puts no limit in seconds on its ngspice runs. The bench's ``minutes = 45`` in
-the sign-off configuration bounds the deck and the post script alike.
 The figures below come from the run of noise_hold in
 ``signoff run signoff/vtc.toml`` on commit fc90197
 (``build/signoff/vtc/spec/noise_hold``), which still took 1000 windows.
@@ -523,6 +510,21 @@ ramp-source errors of -2.7 to -7.6% with ``vtc_ref`` in place, and -11.5 to
 -11.3% for the sampling network at ss 85 C with 500 instants, about three and a
 half standard errors from the mean, and a second run of that corner gave -3.9%,
 so the hold cases now take 1000 realisations each.
+
+The run time of noise_hold is set by its counts. The sampling case steps
+1000 instants of three time constants, plus twenty time constants of settling,
+at a tenth of R Cs, which is 30,230 ``trnoise`` points at ss 0 C. The current
+case steps 2500 windows of the full-scale ramp and their resets at T_ramp / 25,
+which is 67,527 points. ngspice takes about five time points for each of them
+(135,000 rows in the sampling waveform and 356,000 in the currents). One corner
+took 623 to 665 s on one core, 176 to 198 s of it in the sampling case and 427
+to 465 s in the currents. This was measured with
+``taskset -c 2-7 signoff sim signoff/vtc.toml noise_hold -j 6`` on commit
+dd75337, so the six corners ran side by side with a core each. The ss 0 C corner
+alone on one core took 590 s (``taskset -c 7 signoff sim signoff/vtc.toml
+noise_hold --corner ss_0`` on commit 14001f9). The post script
+puts no limit in seconds on its ngspice runs. The bench's ``minutes = 45`` in
+the sign-off configuration bounds the deck and the post script alike.
 
 Predicted noise
 ---------------
