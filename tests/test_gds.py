@@ -34,6 +34,20 @@ class WriteGdsTest(unittest.TestCase):
                     write_gds(Placement("probe"), path)
             self.assertEqual(list(Path(folder).iterdir()), [])
 
+    def test_own_temporary_folder(self):
+        # A folder where the kit writes a preprocessed module stands in for a parallel run
+        # that has just deleted it, so a writer that used the shared temporary folder fails.
+        layout = Placement("probe")
+        layout.pcell("M1", "pmos", {"w": "1u", "l": "0.5u", "ng": 1}, 0, 0)
+        with tempfile.TemporaryDirectory() as folder:
+            shared = Path(folder) / "shared"
+            (shared / "via_stack_code_pre.py").mkdir(parents=True)
+            path = Path(folder) / "out" / "probe.gds"
+            with mock.patch.dict(os.environ, {"TMPDIR": str(shared)}):
+                write_gds(layout, path)
+            self.assertGreater(path.stat().st_size, 500)
+            self.assertEqual(sorted(item.name for item in shared.iterdir()), ["via_stack_code_pre.py"])
+
     def test_bad_shapes_refused(self):
         layout = Placement("probe")
         with self.assertRaisesRegex(ValueError, "unknown layer"):

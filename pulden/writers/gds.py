@@ -24,9 +24,13 @@ def kit_klayout_folder():
 def write_gds(placement, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_folder()))
+    kit = kit_klayout_folder()
 
+    # The kit's PCell library preprocesses its modules into files of fixed names in the
+    # temporary folder and deletes them after import, so klayout runs that share one
+    # folder delete each other's modules. Each run gets a temporary folder of its own.
     with tempfile.TemporaryDirectory(dir=path.parent, prefix=f".{path.stem}.") as work:
+        environment = dict(os.environ, KLAYOUT_PATH=str(kit), TMPDIR=work)
         spec = Path(work) / "placement.json"
         spec.write_text(json.dumps(placement.to_dict(), indent=1))
         partial = Path(work) / path.name
