@@ -516,7 +516,8 @@ The run time of noise_hold is set by its counts. The sampling case steps
 at a tenth of R Cs, which is 30,230 ``trnoise`` points at ss 0 C. The current
 case steps 2500 windows of the full-scale ramp and their resets at T_ramp / 25,
 which is 67,527 points. ngspice takes about five time points for each of them
-(135,000 rows in the sampling waveform and 356,000 in the currents). One corner
+(134,000 rows in the sampling waveform and 354,000 in the currents at ss 0 C
+in the run below). One corner
 took 623 to 665 s on one core, 176 to 198 s of it in the sampling case and 427
 to 465 s in the currents. This was measured with
 ``taskset -c 2-7 signoff sim signoff/vtc.toml noise_hold -j 6`` on commit

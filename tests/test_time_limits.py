@@ -12,8 +12,12 @@ def time_limits(source, name="source"):
 
     A call that passes keyword arguments through ** is counted too, because its limit cannot be read.
     """
+    tree = ast.parse(source, name)
+    imported = {alias.asname or alias.name for node in ast.walk(tree)
+                if isinstance(node, ast.ImportFrom) and node.module == "subprocess"
+                for alias in node.names if alias.name in RUNNERS}
     found = []
-    for node in ast.walk(ast.parse(source, name)):
+    for node in ast.walk(tree):
         if not isinstance(node, ast.Call):
             continue
         function = node.func
@@ -21,7 +25,8 @@ def time_limits(source, name="source"):
         owner = function.value.id if isinstance(function, ast.Attribute) and isinstance(function.value, ast.Name) else ""
         keywords = {keyword.arg for keyword in node.keywords}
         limited = "timeout" in keywords or None in keywords
-        if called in RUNNERS and owner == "subprocess" and limited:
+        runner = (called in RUNNERS and owner == "subprocess") or (isinstance(function, ast.Name) and called in imported)
+        if runner and limited:
             found.append(node.lineno)
         elif called in WAITS and (limited or node.args):
             found.append(node.lineno)
@@ -53,6 +58,11 @@ class TimeLimitReaderTest(unittest.TestCase):
         self.assertEqual(time_limits("process.communicate(timeout=600)"), [1])
         self.assertEqual(time_limits("process.wait()\nprocess.communicate()"), [])
         self.assertEqual(time_limits("signal.alarm(600)"), [1])
+
+    def test_imported_runner(self):
+        source = "from subprocess import run, Popen as start\nrun(['a'], timeout=1)\nstart(['a'], timeout=1)\nrun(['a'])\n"
+        self.assertEqual(time_limits(source), [2, 3])
+        self.assertEqual(time_limits("run(['a'], timeout=1)"), [])
 
     def test_hidden_keywords(self):
         self.assertEqual(time_limits("subprocess.run(['a'], **options)"), [1])
