@@ -20,6 +20,31 @@ FIRST, MIDDLE, LAST = 0.05, 0.275, 0.5  # V
 LINE = re.compile(r"^(\w+) = (\S+)$")
 FIELDS = ("k", "input", "start", "cross", "stored")
 
+# Slots of transfer
+TRANSFER_DATA = "transfer.dat"
+WARM_UP = 0.5  # V, first slot, not counted
+TRANSFER_INPUTS = tuple([(50 + k) / 1e3 for k in range(11)] + [(60 + 440 * k / 35) / 1e3 for k in range(1, 36)])
+EDGE_INPUTS = (0.0, 0.005)  # V, the last two slots
+TRANSFER_SLOTS = (WARM_UP, *TRANSFER_INPUTS, *EDGE_INPUTS)
+SLOT_HEAD = ("supply_v",)
+SLOT_FIELDS = ("slot", "input", "start_s", "out_s", "early_v")
+LEVEL_TOLERANCE = 1e-6  # V, a thousandth of an LSB, so that six printed digits still pass
+UNMEASURED = -0.5  # V, below which early_v is the deck's -1 of a failed measure
+
+# Files of supply
+SUPPLY_DATA = "supply.dat"
+SUPPLY_OPERATING_POINT = "supply_op.dat"
+CYCLE_HEAD = ("drawn_a",)
+CYCLE_FIELDS = ("cycle", "start_s", "out_s")
+CYCLES = 3
+NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
+# Nodes of the control logic as ngspice names them in an operating point, with the
+# pieces NET__* of an extracted net
+LOGIC_NODE = re.compile(
+    r"^(?:out|xdut\.logic_\w+|xdut\.(?:sw_(?:smp|bot|ls|dio|ramp|rampb|cin|cinb|holdb)|crossed|out)(?:__\w+)?)$",
+    re.IGNORECASE)
+LOGIC_LOW, LOGIC_HIGH = 0.2, 1.0  # V, a logic node between them may be metastable
+
 
 class MeasureError(ValueError):
     pass
@@ -131,37 +156,68 @@ def prediction_error_pct(simulated, predicted):
     return 100 * (simulated / predicted - 1)
 
 
-# CORE_RAMP DATA
+# FIXED-FIELD FILES
 
-def read_conversions(path):
-    """Conversions in the order the deck wrote them; any other line, a gap or a failed measure raises."""
+def read_records(path, fields, kind, head=()):
+    """Values of a file that a deck writes with print: a title line, the head fields once, then records of fields.
+
+    Every line must hold its field in the deck's order; any other line or a record cut short raises.
+    Returns the head values and a list of records, each a tuple of floats.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise MeasureError(f"cannot read the conversions: {error}") from error
+        raise MeasureError(f"cannot read the {kind}s: {error}") from error
     if not lines or not lines[0].startswith("*"):
         raise MeasureError(f"{path}: the title line is missing")
 
     values = []
     for number, line in enumerate(lines[1:], start=2):
+        position = len(values) - len(head)
+        expected = head[len(values)] if position < 0 else fields[position % len(fields)]
+        place = "" if position < 0 else f" ({_record_name(kind, fields, values[len(head):])})"
         match = LINE.match(line.strip())
-        expected = FIELDS[len(values) % len(FIELDS)]
         if not match or match.group(1) != expected:
-            raise MeasureError(f"{path}, line {number}: {line!r} where '{expected} = number' belongs")
+            raise MeasureError(f"{path}, line {number}{place}: {line!r} where '{expected} = number' belongs")
         try:
             value = float(match.group(2))
         except ValueError:
-            raise MeasureError(f"{path}, line {number}: {match.group(2)!r} is no number") from None
+            raise MeasureError(f"{path}, line {number}{place}: {match.group(2)!r} is no number") from None
         if not math.isfinite(value):
-            raise MeasureError(f"{path}, line {number}: {value!r} is not finite")
+            raise MeasureError(f"{path}, line {number}{place}: {value!r} is not finite")
         values.append(value)
-    if len(values) % len(FIELDS):
-        raise MeasureError(f"{path} ends inside a conversion, after '{FIELDS[len(values) % len(FIELDS) - 1]}'")
+
+    if len(values) < len(head):
+        raise MeasureError(f"{path} ends before '{head[len(values)]}'")
+    body = values[len(head):]
+    if len(body) % len(fields):
+        raise MeasureError(f"{path} ends inside a {kind}, after '{fields[len(body) % len(fields) - 1]}' "
+                           f"({_record_name(kind, fields, body)})")
+    if not body:
+        raise MeasureError(f"{path} holds no {kind}")
+    records = [tuple(body[first:first + len(fields)]) for first in range(0, len(body), len(fields))]
+    return tuple(values[:len(head)]), records
+
+
+def _record_name(kind, fields, body):
+    """The record that the value after body belongs to, by position, with its input once that is read."""
+    first = len(body) // len(fields) * len(fields)
+    name = f"{kind} {first // len(fields)}"
+    if "input" in fields and first + fields.index("input") < len(body):
+        name += f" at {body[first + fields.index('input')] * 1e3:g} mV"
+    return name
+
+
+# CORE_RAMP DATA
+
+def read_conversions(path):
+    """Conversions in the order the deck wrote them; any other line, a gap or a failed measure raises."""
+    path = Path(path)
+    _, records = read_records(path, FIELDS, "conversion")
 
     conversions = []
-    for first in range(0, len(values), len(FIELDS)):
-        index, level, start, crossing, stored = values[first:first + len(FIELDS)]
+    for index, level, start, crossing, stored in records:
         if index != len(conversions):
             raise MeasureError(f"{path}: conversion {index:g} where {len(conversions)} belongs")
         # The deck leaves -1 where a measure failed.
@@ -171,8 +227,6 @@ def read_conversions(path):
             raise MeasureError(
                 f"{path}: conversion {index:g} at {level * 1e3:g} mV has no zero crossing after START")
         conversions.append(Conversion(level, start, crossing, stored))
-    if not conversions:
-        raise MeasureError(f"{path} holds no conversion")
     return conversions
 
 
@@ -232,9 +286,203 @@ def core_ramp(folder, corner, prediction=PREDICTION):
     }
 
 
+# TRANSFER DATA
+
+@dataclass(frozen=True)
+class Slot:
+    index: int
+    input: float  # V
+    start: float  # s, START through half the supply
+    out: float  # s, first OUT rise after START within the slot
+    early: float  # V, highest OUT from 20 ns after the slot's SMP rise until START
+
+    @property
+    def time(self):
+        return self.out - self.start
+
+    @property
+    def name(self):
+        return f"slot {self.index} at {self.input * 1e3:g} mV"
+
+
+def _slot_role(index):
+    if index == 0:
+        return "the warm-up"
+    if index <= len(TRANSFER_INPUTS):
+        return "a conversion"
+    return "an edge check"
+
+
+def read_slots(path):
+    """The supply and the slots of transfer.dat in the deck's order.
+
+    A gap, a slot at another level than the deck's, a missing START or OUT edge and
+    OUT high before START all raise, naming the slot and its level.
+    """
+    path = Path(path)
+    (supply,), records = read_records(path, SLOT_FIELDS, "slot", SLOT_HEAD)
+    if not supply > 0:
+        raise MeasureError(f"{path}: supply_v = {supply!r} is no supply")
+
+    slots = []
+    for index, level, start, out, early in records:
+        slot = Slot(len(slots), level, start, out, early)
+        if index != slot.index:
+            raise MeasureError(f"{path}: {slot.name} is numbered {index:g}")
+        if slot.index >= len(TRANSFER_SLOTS):
+            raise MeasureError(f"{path}: {slot.name} follows the last of {len(TRANSFER_SLOTS)} slots")
+        wanted = TRANSFER_SLOTS[slot.index]
+        if abs(level - wanted) > LEVEL_TOLERANCE:
+            raise MeasureError(f"{path}: {slot.name} where {wanted * 1e3:g} mV belongs, out of order")
+        # The deck leaves -1 where a measure failed.
+        if start <= 0:
+            raise MeasureError(f"{path}: {slot.name} has no START")
+        if early < UNMEASURED:
+            raise MeasureError(f"{path}: {slot.name} has no OUT level before START")
+        if early >= supply / 2:
+            raise MeasureError(f"{path}: {slot.name} has OUT at {early:.4g} V before START")
+        if out <= start:
+            raise MeasureError(f"{path}: {slot.name} has no OUT edge after START")
+        slots.append(slot)
+
+    if len(slots) < len(TRANSFER_SLOTS):
+        index = len(slots)
+        raise MeasureError(f"{path} ends before slot {index} at {TRANSFER_SLOTS[index] * 1e3:g} mV, "
+                           f"{_slot_role(index)}")
+    return supply, slots
+
+
+def endpoint_line(inputs, outputs):
+    """Slope and offset at zero input of the line through the first and last point."""
+    inputs, outputs = _points(inputs, outputs, 2)
+    slope = (outputs[-1] - outputs[0]) / (inputs[-1] - inputs[0])
+    return slope, outputs[0] - slope * inputs[0]
+
+
+def time_inl(inputs, times):
+    """Endpoint INL of times against inputs at 9 bits, and the input where it lies.
+
+    An LSB of time is the endpoint slope times the LSB of the input.
+    """
+    slope, _ = endpoint_line(inputs, times)
+    return endpoint_inl(inputs, times, slope * LSB)
+
+
+def transfer(folder, corner, prediction=PREDICTION):
+    _, slots = read_slots(Path(folder) / TRANSFER_DATA)
+    conversions = slots[1:1 + len(TRANSFER_INPUTS)]
+    low, high = slots[1 + len(TRANSFER_INPUTS):]
+    inputs = [slot.input for slot in conversions]
+    times = [slot.time for slot in conversions]
+
+    # RAMP AND PREDICTION
+    # The ramp is read at the counted conversion at 500 mV, never at the warm-up.
+    ramp = conversions[-1].time
+    signed = prediction_error_pct(ramp, predicted_ramp(corner, prediction))
+
+    # LINE AND INL
+    slope, offset = endpoint_line(inputs, times)
+    inl, where = time_inl(inputs, times)
+
+    return {
+        "inl_lsb": inl,
+        "inl_at_mv": where * 1e3,
+        "ramp_us": ramp * 1e6,
+        "prediction_error_pct": abs(signed),
+        "prediction_signed_pct": signed,
+        "slope_ramp_us": slope * FULL_SCALE * 1e6,
+        "offset_ns": offset * 1e9,
+        "edge_0mv_ns": low.time * 1e9,
+        "edge_5mv_ns": high.time * 1e9,
+        "conversions": len(conversions),
+    }
+
+
+# SUPPLY DATA
+
+def read_operating_point(path):
+    """Node voltages by their lower-case names from the deck's print all of an operating point."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read the operating point: {error}") from error
+    if not lines or not lines[0].startswith("*"):
+        raise MeasureError(f"{path}: the title line is missing")
+
+    nodes = {}
+    for number, line in enumerate(lines[1:], start=2):
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}, line {number}: {line!r} where 'node = number' belongs")
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: {match.group(2)!r} is no number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}, line {number}: {name} = {value!r} is not finite")
+        if name in nodes:
+            raise MeasureError(f"{path}, line {number}: {name} appears twice")
+        nodes[name] = value
+    if not nodes:
+        raise MeasureError(f"{path} holds no node")
+    return nodes
+
+
+def logic_levels(nodes):
+    """Count of logic nodes, and the distance (V) and name of the one nearest the band between the logic levels.
+
+    Any logic node inside the band raises, because a latch left to find its own DC point
+    can settle metastable there. An operating point without logic nodes raises too.
+    """
+    logic = {name: value for name, value in nodes.items() if LOGIC_NODE.match(name)}
+    if not logic:
+        raise MeasureError("no logic node (xdut.logic_*, the switch phases, OUT or CROSSED) in the operating point")
+    inside = sorted(name for name, value in logic.items() if LOGIC_LOW < value < LOGIC_HIGH)
+    if inside:
+        shown = ", ".join(f"{name} at {logic[name]:.4g} V" for name in inside)
+        raise MeasureError(f"logic nodes between {LOGIC_LOW:g} and {LOGIC_HIGH:g} V in the operating point "
+                           f"with EN low: {shown}")
+    margins = {name: max(LOGIC_LOW - value, value - LOGIC_HIGH) for name, value in logic.items()}
+    worst = min(margins, key=margins.get)
+    return len(logic), margins[worst], worst
+
+
+def read_cycles(path):
+    """Mean current drawn from VDD in the last cycle (A), and START and OUT of every cycle (s)."""
+    path = Path(path)
+    (drawn,), records = read_records(path, CYCLE_FIELDS, "cycle", CYCLE_HEAD)
+    if not drawn > 0:
+        raise MeasureError(f"{path}: drawn_a = {drawn!r}, no current drawn from VDD")
+    cycles = []
+    for index, start, out in records:
+        if index != len(cycles):
+            raise MeasureError(f"{path}: cycle {index:g} where cycle {len(cycles)} belongs")
+        # The deck leaves -1 where a measure failed.
+        if start <= 0:
+            raise MeasureError(f"{path}: cycle {index:g} has no START")
+        if out <= start:
+            raise MeasureError(f"{path}: cycle {index:g} has no OUT edge after START")
+        cycles.append((start, out))
+    if len(cycles) != CYCLES:
+        raise MeasureError(f"{path} holds {len(cycles)} cycles, not {CYCLES}")
+    return drawn, cycles
+
+
+def supply(folder, corner):
+    folder = Path(folder)
+    count, margin, _ = logic_levels(read_operating_point(folder / SUPPLY_OPERATING_POINT))
+    drawn, cycles = read_cycles(folder / SUPPLY_DATA)
+    figures = {"active_ua": drawn * 1e6, "logic_nodes": count, "logic_margin_v": margin}
+    for index, (start, out) in enumerate(cycles):
+        figures[f"ramp_{index}_us"] = (out - start) * 1e6
+    return figures
+
+
 # POST SCRIPT
 
-BENCHES = {"core_ramp": core_ramp}
+BENCHES = {"core_ramp": core_ramp, "transfer": transfer, "supply": supply}
 
 
 def signoff_environment(name):

@@ -13,6 +13,7 @@ DRAWN = {
     "Metal5": (67, 0),
     "TopMetal1": (126, 0),
     "NWell": (31, 0),
+    "pSD": (14, 0),
 }
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
               "Metal5": (67, 2), "TopMetal1": (126, 2)}
