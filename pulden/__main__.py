@@ -10,11 +10,11 @@ from pulden.devices import DeviceError
 from pulden.ngspice import SimulationError
 from pulden.hold import HoldError, predict_noise
 from pulden.noise import NoiseError
-from pulden.vtc import cmp, core, isrc, ref
+from pulden.vtc import cmp, core, isrc, logic, ref, top
 from pulden.vtc.size import SizingError, prediction, replica_noise_runner, size_vtc, source_noise_runner
 from pulden.writers.files import replace_atomically
 from pulden.writers.gds import LayoutToolError, write_gds
-from pulden.writers.lef import LefError, write_lef
+from pulden.writers.lef import LefError, run_dump, write_lef
 from pulden.writers.spice import write_spice
 
 SOURCE = "pulden (python3 -m pulden build)"
@@ -41,6 +41,14 @@ def isrc_report(pair):
     }
 
 
+def outline(gds, cell):
+    """Width and height of a written cell, whose lower left must lie at the origin."""
+    left, bottom, right, top_edge = run_dump(gds, cell)["bbox"]
+    if abs(left) > 1e-6 or abs(bottom) > 1e-6:
+        raise LefError(f"{gds}: the outline starts at ({left:g}, {bottom:g}), not at the origin")
+    return right, top_edge
+
+
 def build(out, limits=LIMITS, workers=2):
     out = Path(out)
     corners = read_corners(limits)
@@ -54,17 +62,38 @@ def build(out, limits=LIMITS, workers=2):
     replace_atomically(out / "vtc_isrc" / "sizing.json", json.dumps(isrc_report(devices.pair), indent=1) + "\n")
 
     core_cell = core.schematic(devices)
-    write_views(out / "vtc_core", core_cell, core.placement(devices, core_cell), core.PORTS)
+    core_layout = core.placement(devices, core_cell)
+    write_views(out / "vtc_core", core_cell, core_layout, core.PORTS)
 
     reference = sizing.reference
     ref_cell = ref.schematic(reference)
-    write_views(out / "vtc_ref", ref_cell, ref.placement(reference, ref_cell), ref.PORTS, ref.INNER_LABELS)
+    ref_layout = ref.placement(reference, ref_cell)
+    write_views(out / "vtc_ref", ref_cell, ref_layout, ref.PORTS, ref.INNER_LABELS)
     replace_atomically(out / "vtc_ref" / "sizing.json", json.dumps(reference.report(), indent=1) + "\n")
 
     votas = {name: entry["vota_v"] for name, entry in sizing.corners.items()}
-    cmp.write_cmp_views(out / "vtc_cmp", tables, votas)
+    cmp_sizing, cmp_layout = cmp.write_cmp_views(out / "vtc_cmp", tables, votas)
+
+    logic_cell = logic.schematic()
+    logic_layout = logic.placement(cell=logic_cell)
+    write_views(out / "vtc_logic", logic_cell, logic_layout, logic.PORTS, logic.inner_nets(logic_cell))
+
+    vtc_cell = top.schematic(core_cell, ref_cell, cmp.schematic(cmp_sizing.devices), logic_cell)
+    sizes = {name: outline(out / name / f"{name}.gds", name) for name in ("vtc_core", "vtc_ref", "vtc_cmp", "vtc_logic")}
+    vtc_layout, vtc_places = top.placement(core_layout, sizes["vtc_core"], ref_layout, sizes["vtc_ref"], cmp_layout,
+                                           sizes["vtc_cmp"], logic_layout, sizes["vtc_logic"])
+    labels = {label["text"] for label in vtc_layout.labels}
+    write_views(out / "vtc", vtc_cell, vtc_layout, top.PORTS, tuple(sorted(labels - set(top.PORTS))))
+    width, height = outline(out / "vtc" / "vtc.gds", "vtc")
+    layout_report = {
+        "width_um": width, "height_um": height, "area_um2": round(width * height, 1),
+        "cs_f": devices.cs.capacitance, "cs_area_um2": round(devices.cs.w * devices.cs.l, 1),
+        "pair_rppd_area_um2": round(devices.pair.rppd_area_um2, 1),
+    }
+    replace_atomically(out / "vtc" / "layout.json", json.dumps(layout_report, indent=1) + "\n")
 
     report = prediction(sizing, limits)
+    report["layout"] = layout_report
     for name, entry in ref.prediction(reference, tables, corners, votas).items():
         report["corners"][name].update(entry)
     report["noise"], overlays = predict_noise(
@@ -105,6 +134,9 @@ def main(argv=None):
     worst = report["noise"]["worst"]
     print(f"vtc: predicted noise at {worst['corner']}: sampled {worst['sampled_uv']:.1f} uV, "
           f"slope {worst['slope_uv']:.1f} uV, total {worst['total_uv']:.1f} uV at the end of a full-scale slope")
+    shape = report["layout"]
+    print(f"vtc: {shape['width_um']:.2f} x {shape['height_um']:.2f} um, {shape['area_um2']:.0f} um2; "
+          f"Cs {shape['cs_area_um2']:.0f} um2, rppd of the pair {shape['pair_rppd_area_um2']:.0f} um2")
     for miss in report["misses"]:
         print(f"pulden: missed target: {miss}")
     return 0

@@ -81,22 +81,33 @@ class Placement:
             x1, y1, x2, y2 = item["box"]
             item["box"] = [snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)]
 
-    def place(self, child, dx, dy, prefix):
-        """Copies a child placement, moved by (dx, dy), without its labels; returns its ports moved."""
-        for item in child.pcells:
-            self.pcell(f"{prefix}_{item['name']}", item["pcell"], item["params"], item["x"] + dx,
-                       item["y"] + dy, item["rotation"], item["mirror"])
-        for item in child.rects:
+    def place(self, child, dx, dy, prefix, mirror=False):
+        """Copies a child placement, moved by (dx, dy), without its labels; returns its ports moved.
+
+        With mirror, the child is flipped about its y axis first (x becomes -x).
+        """
+        sign = -1 if mirror else 1
+
+        def box(item):
             x1, y1, x2, y2 = item["box"]
-            self.rect(item["layer"], x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+            x1, x2 = sorted((sign * x1, sign * x2))
+            return x1 + dx, y1 + dy, x2 + dx, y2 + dy
+
+        for item in child.pcells:
+            rotation, flipped = item["rotation"], item["mirror"]
+            if mirror:
+                # a flip about the y axis is a rotation by 180 degrees after KLayout's mirror at x
+                rotation, flipped = (180 - rotation) % 360, not flipped
+            self.pcell(f"{prefix}_{item['name']}", item["pcell"], item["params"], sign * item["x"] + dx,
+                       item["y"] + dy, rotation, flipped)
+        for item in child.rects:
+            self.rect(item["layer"], *box(item))
         for item in child.vias:
-            self.via(item["bottom"], item["top"], item["x"] + dx, item["y"] + dy,
+            self.via(item["bottom"], item["top"], sign * item["x"] + dx, item["y"] + dy,
                      item["columns"], item["rows"])
         ports = {}
         for net, item in child.ports.items():
-            x1, y1, x2, y2 = item["box"]
-            ports[net] = {"layer": item["layer"],
-                          "box": [snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)]}
+            ports[net] = {"layer": item["layer"], "box": [snap(value) for value in box(item)]}
         return ports
 
     def bbox(self, layers=None):

@@ -303,6 +303,8 @@ def placement(devices, cell=None):
         channel = lower if net in lower else upper
         y, low, high = channel[net]
         layout.label("Metal2", net, (low + high) / 2, y)
+        if net in PORTS:
+            layout.port(net, "Metal2", low, y - 0.15, high, y + 0.15)
 
     # ORIGIN
     return layout
@@ -335,7 +337,10 @@ def _ring_via(layout, tracks, net, x):
 # VIEWS
 
 def write_cmp_views(out, tables, votas, targets=CmpTargets()):
-    """Sizes the comparator and writes vtc_cmp.spice, .gds, .lef and sizing.json into out."""
+    """Sizes the comparator and writes vtc_cmp.spice, .gds, .lef and sizing.json into out.
+
+    Returns the sizing and the placement as written, its lower left at the origin.
+    """
     out = Path(out)
     sizing = size_cmp(tables, votas, targets)
     cell = schematic(sizing.devices)
@@ -359,4 +364,4 @@ def write_cmp_views(out, tables, votas, targets=CmpTargets()):
         write_lef(gds, cell.name, out / f"{cell.name}.lef", PORTS)
     write_gds(layout, out / f"{cell.name}.gds")
     replace_atomically(out / "sizing.json", json.dumps(sizing.as_dict(), indent=1) + "\n")
-    return sizing
+    return sizing, layout

@@ -183,6 +183,18 @@ def placement(devices, cell=None):
         layout.label("Metal2", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     layout.label("Metal1", "VSS", ring_right_x, (inner_bottom + inner_top) / 2)
 
+    # PORTS
+    # Whole tracks, so that the block above can pick its own place on them
+    for net, (y, low, high) in list(lower.items()) + list(upper.items()):
+        if net in PORTS and net not in layout.ports:
+            layout.port(net, "Metal2", low, y - 0.15, high, y + 0.15)
+    for net in ("PB", "SREF"):
+        layout.ports[net] = dict(exits[net])
+    box = exits["VDD"]["box"]
+    layout.port("VDD_BUS", "Metal3", columns["VDD"] - WIRE / 2, lower["VDD"][0], columns["VDD"] + WIRE / 2,
+                (box[1] + box[3]) / 2 + 0.1)
+    layout.port("RING", "Metal1", ring_left_x - RING_WIDTH / 2, outer[1], ring_right_x + RING_WIDTH / 2, outer[3])
+
     # ORIGIN
     left = min(dx, cs_x - 0.6)
     bottom = min(dy, plate_top - max(devices.cs.l, devices.decoupling.l) - 0.6)

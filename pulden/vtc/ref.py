@@ -390,6 +390,7 @@ def placement(devices, cell=None):
         y, low, high = lower[net] if net in lower else upper[net]
         layout.port(net, "Metal2", high - 0.3, y - 0.15, high, y + 0.15)
     layout.port("VSS", "Metal1", ring_right_x - 0.15, inner_top - 0.3, ring_right_x + 0.15, inner_top)
+    layout.port("RING", "Metal1", outer[0], outer[1], outer[2], outer[3])
 
     # ORIGIN
     # The lower left of every drawn layer goes to the origin, so that the LEF and the GDS share coordinates.
