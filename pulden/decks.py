@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 
 from pulden.measure import (
-    CYCLES, SLOT_FIELDS, SUPPLY_DATA, SUPPLY_OPERATING_POINT, TRANSFER_DATA, TRANSFER_SLOTS,
+    CYCLES, FULL_SCALE, SLOT_FIELDS, SUPPLY_DATA, SUPPLY_OPERATING_POINT, TRANSFER_DATA, TRANSFER_INPUTS,
+    TRANSFER_SLOTS,
 )
 from pulden.writers.files import replace_atomically
 
@@ -21,6 +22,7 @@ SLOWEST_RAMP = 1.0e-6  # s at full scale
 TAIL = 150e-9  # s after the stretched ramp
 EDGE = 1e-9  # s
 EARLY_WINDOW = 20e-9  # s after the SMP rise, when OUT must be cleared
+LEVEL_READ = 200e-9  # s after the SMP rise, VIN settled and SMP still high
 
 # Cycles of supply
 ENABLE = 100e-9  # s, EN rises and the first cycle starts
@@ -47,12 +49,13 @@ def _header(title):
 
 def slot_length(level):
     """Time from a slot's SMP rise to the next one's, in s."""
-    return START_RISE + RAMP_MARGIN * level / 0.5 * SLOWEST_RAMP + TAIL
+    return START_RISE + RAMP_MARGIN * level / FULL_SCALE * SLOWEST_RAMP + TAIL
 
 
-def slot_starts(levels=TRANSFER_SLOTS):
+def slot_starts():
+    """SMP rise of every slot, in s."""
     starts = [0.0]
-    for level in levels[:-1]:
+    for level in TRANSFER_SLOTS[:-1]:
         starts.append(starts[-1] + slot_length(level))
     return starts
 
@@ -60,28 +63,28 @@ def slot_starts(levels=TRANSFER_SLOTS):
 def _pwl(name, nets, initial, points):
     """A PWL source from its t = 0 value, with one continuation line for each group of points."""
     lines = [f"{name} {nets} dc {initial} PWL(0 {initial}"]
-    lines += ["+ " + " ".join(f"{_ns(time)} {value}" for time, value in group) for group in points if group]
+    lines += ["+ " + " ".join(f"{_ns(time)} {value}" for time, value in group) for group in points]
     lines[-1] += ")"
     return lines
 
 
-def transfer_deck(levels=TRANSFER_SLOTS):
-    starts = slot_starts(levels)
+def transfer_deck():
+    levels = TRANSFER_SLOTS
+    starts = slot_starts()
     stop = starts[-1] + slot_length(levels[-1])
-    count = len(levels)
 
     inputs = [[(start + INPUT_STEP, _volts(previous)), (start + INPUT_STEP + EDGE, _volts(level))]
               for start, previous, level in zip(starts[1:], levels, levels[1:])]
-    samples = [[] if index == 0 else [(start, "0"), (start + EDGE, "{vdd}")]
-               for index, start in enumerate(starts)]
-    for group, start in zip(samples, starts):
-        group += [(start + SAMPLE_END, "{vdd}"), (start + SAMPLE_END + EDGE, "0")]
+    # SMP is already high when the first slot starts.
+    samples = []
+    for index, start in enumerate(starts):
+        rise = [(start, "0"), (start + EDGE, "{vdd}")] if index else []
+        samples.append(rise + [(start + SAMPLE_END, "{vdd}"), (start + SAMPLE_END + EDGE, "0")])
     launches = [[(start + START_RISE, "0"), (start + START_RISE + EDGE, "{vdd}"),
                  (start + START_RISE + START_WIDTH, "{vdd}"), (start + START_RISE + START_WIDTH + EDGE, "0")]
                 for start in starts]
-    conversions = count - 3
 
-    lines = _header(f"transfer: START to OUT of vtc against the input, {conversions} conversions "
+    lines = _header(f"transfer: START to OUT of vtc against the input, {len(TRANSFER_INPUTS)} conversions "
                     f"from 50 to 500 mV and two edge checks")
     lines += [
         "* TIMING",
@@ -118,17 +121,18 @@ def transfer_deck(levels=TRANSFER_SLOTS):
         f"print supply_v >> {TRANSFER_DATA}",
         "* Each figure starts at -1, which stays where its measure fails, so that the post",
         "* script refuses the slot rather than reading the previous one. A slot runs from",
-        "* its SMP rise to the next one, and every edge is sought inside it.",
+        "* its SMP rise to the next one, and every edge is sought inside it. Note that meas",
+        "* keeps seven digits, 10 ps at the end of the run or 1/100 of a time LSB.",
         "let slot = 0",
         "let begin = 0",
-        f"while slot < {count}",
+        f"while slot < {len(levels)}",
         "  let next = slot + 1",
         "  let close = finish",
-        f"  if slot < {count - 1}",
+        f"  if slot < {len(levels) - 1}",
         "    meas tran close when v(smp)=$&half rise=$&next > /dev/null",
         "  end",
         *[f"  let {field} = -1" for field in SLOT_FIELDS[1:]],
-        f"  let settled = begin + {SAMPLE_END - 50e-9:g}",
+        f"  let settled = begin + {LEVEL_READ:g}",
         f"  let after = begin + {EARLY_WINDOW:g}",
         "  meas tran input find v(vin) at=$&settled > /dev/null",
         "  meas tran start_s when v(start)=$&half rise=1 from=$&begin to=$&close > /dev/null",
@@ -155,9 +159,10 @@ def supply_deck():
     lines += [
         "* TIMING",
         f"* EN rises at {ENABLE * 1e9:g} ns, and {CYCLES} conversion cycles of {CYCLE * 1e6:g} us follow "
-        "from there at full scale.",
+        f"from there, all at {SUPPLY_INPUT * 1e3:g} mV.",
         f"* SMP is high for the first {CYCLE_SAMPLE * 1e9:g} ns of a cycle, and START rises at "
         f"{CYCLE_START * 1e9:g} ns for {START_WIDTH * 1e9:g} ns.",
+        "* The supply current is averaged over the last cycle.",
         "",
         "* DEVICE UNDER TEST",
         "VVDD VDD 0 {vdd}",

@@ -1,0 +1,42 @@
+from pathlib import Path
+
+from pulden.decks import START_RISE, slot_starts
+from pulden.measure import LSB, SLOT_FIELDS, TRANSFER_SLOTS
+
+FOLDER = Path(__file__).resolve().parent
+GENERATOR = "python3 -m tests.cases.transfer.make_case"
+
+# Made-up transfer: 20 ns + 1.5 us/V, one conversion late by 0.6 time LSB
+OFFSET = 20e-9  # s
+SLOPE = 1.5e-6  # s/V
+LATE_AT = 0.324  # V
+LATE_LSB = 0.6
+WARM_UP_TIME = 0.78e-6  # s, apart from the line so that a post reading it shows
+EDGE_TIMES = {0.0: 24e-9, 0.005: 29e-9}  # s, apart from the line too
+EARLY = 1.5e-3  # V of OUT before START
+SUPPLY = 1.2  # V
+
+
+def slot_time(index, level):
+    if index == 0:
+        return WARM_UP_TIME
+    if index > len(TRANSFER_SLOTS) - 1 - len(EDGE_TIMES):
+        return EDGE_TIMES[level]
+    time = OFFSET + SLOPE * level
+    if abs(level - LATE_AT) < 1e-9:
+        time += LATE_LSB * SLOPE * LSB
+    return time
+
+
+def make(folder=FOLDER):
+    lines = [f"* transfer slots made up by {GENERATOR}: 20 ns + 1.5 us/V, 0.6 LSB late at 324 mV",
+             f"supply_v = {SUPPLY:.10e}"]
+    for index, (level, begin) in enumerate(zip(TRANSFER_SLOTS, slot_starts())):
+        start = begin + START_RISE + 0.5e-9
+        values = (index, level, start, start + slot_time(index, level), EARLY)
+        lines += [f"{field} = {value:.10e}" for field, value in zip(SLOT_FIELDS, values)]
+    (Path(folder) / "transfer.dat").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    make()

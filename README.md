@@ -94,7 +94,8 @@ KLayout module that the tests use.
 | `pulden/vtc/ref.py` | sizing, schematic, placement and settling prediction of `vtc_ref` |
 | `pulden/vtc/cmp.py` | sizing, schematic and placement of `vtc_cmp` |
 | `pulden/vtc/size.py` | `size_vtc` and the prediction |
-| `pulden/measure.py` | the post scripts of the benches (INL, ramp, prediction error) |
+| `pulden/measure.py` | the post scripts of the benches (INL, ramp, prediction error, logic levels with EN low) |
+| `pulden/decks.py` | the transfer and supply decks of the whole converter, written into `benches/` by `python3 -m pulden.decks` |
 | `pulden/ref_measure.py` | settling time, phase margin and output floor of ref_settle |
 | `pulden/cmp_measure.py`, `pulden/cmp_noise.py` | delay and offset of cmp_delay, and the comparator's overlay with its hold check |
 | `pulden/layout/` | placement records, routing channels, guard rings, transistor pins |
