@@ -168,6 +168,10 @@ VSTART start 0 dc 0 PWL(0 0
 + 49437.5n 0 49438.5n {vdd} 49487.5n {vdd} 49488.5n 0
 + 49937.5n 0 49938.5n {vdd} 49987.5n {vdd} 49988.5n 0)
 
+* OUT switches within one 2 ns step, and with the default truncation tolerance
+* ngspice took no point on the edge, so START to OUT came out in 2 ns steps
+* (1.4 LSB). trtol=1 puts points on the edge for 25% more run time.
+.option trtol=1
 .tran 1n 50099n 0 2n
 
 .control

@@ -39,9 +39,10 @@ CYCLE_FIELDS = ("cycle", "start_s", "out_s")
 CYCLES = 3
 NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
 # Nodes of the control logic as ngspice names them in an operating point, with the
-# pieces NET__* of an extracted net
+# pieces NET__* of an extracted net. A node between two series devices
+# (LOGIC_STACK_*) floats at what leakage leaves when both are off, so it is no logic node.
 LOGIC_NODE = re.compile(
-    r"^(?:out|xdut\.logic_\w+|xdut\.(?:sw_(?:smp|bot|ls|dio|ramp|rampb|cin|cinb|holdb)|crossed|out)(?:__\w+)?)$",
+    r"^(?:out|xdut\.logic_(?!stack_)\w+|xdut\.(?:sw_(?:smp|bot|ls|dio|ramp|rampb|cin|cinb|holdb)|crossed|out)(?:__\w+)?)$",
     re.IGNORECASE)
 LOGIC_LOW, LOGIC_HIGH = 0.2, 1.0  # V, a logic node between them may be metastable
 

@@ -301,6 +301,13 @@ class LogicLevelTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "xdut.sw_ls__1 at 0.5 V"):
             self.levels(self.lines + ["xdut.sw_ls__1 = 5.0000000000e-01"])
 
+    def test_stack_node(self):
+        # a node between two off series devices floats; a latch node at the same level fails
+        count, _, _ = self.levels(self.lines + ["xdut.logic_stack_clrb_0 = 6.0000000000e-01"])
+        self.assertEqual(count, 14)
+        with self.assertRaisesRegex(MeasureError, "xdut.logic_stackless at 0.6 V"):
+            self.levels(self.lines + ["xdut.logic_stackless = 6.0000000000e-01"])
+
     def test_no_logic_node(self):
         lines = [line for line in self.lines if not re.match(r"(out|xdut\.(logic_|sw_|crossed))", line)]
         self.assertGreater(len(lines), 10)

@@ -22,7 +22,9 @@ class LogicDevices:
 
 
 # GATES
-# Each input of a gate is one column, an NMOS MN<tag> under a PMOS MP<tag>.
+# Each input of a gate is one column, an NMOS MN<tag> under a PMOS MP<tag>. Nodes
+# between series devices are named STACK_*; with both devices off they carry no
+# logic level, only what leakage leaves there.
 
 def inverter(d, name, a, y, nmos=None, pmos=None):
     return [Instance(f"MN{name}", nmos or d.nmos, (y, a, "VSS", "VSS")),
@@ -33,7 +35,7 @@ def nor(d, name, inputs, y):
     instances = []
     upper = "VDD"
     for index, a in enumerate(inputs):
-        lower = y if index == len(inputs) - 1 else f"{name}_P{index}"
+        lower = y if index == len(inputs) - 1 else f"STACK_{name}_{index}"
         instances.append(Instance(f"MN{name}_{index}", d.nmos, (y, a, "VSS", "VSS")))
         instances.append(Instance(f"MP{name}_{index}", d.pmos, (lower, a, upper, "VDD")))
         upper = lower
@@ -42,7 +44,7 @@ def nor(d, name, inputs, y):
 
 def and_or_invert(d, name, a, b, c, y):
     """y = not (a and b or c)."""
-    stack, pull_up = f"{name}_N", f"{name}_P"
+    stack, pull_up = f"STACK_{name}_N", f"STACK_{name}_P"
     return [Instance(f"MN{name}_A", d.nmos, (y, a, stack, "VSS")),
             Instance(f"MP{name}_A", d.pmos, (pull_up, a, "VDD", "VDD")),
             Instance(f"MN{name}_B", d.nmos, (stack, b, "VSS", "VSS")),

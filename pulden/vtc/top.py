@@ -91,6 +91,7 @@ CELL_GAP = 2.0  # between the outlines of placed cells
 BRIDGE_GAP = 0.75  # from the core's ring to the first bridge track, centre
 TRACK_PITCH = 0.6
 LOGIC_GAP = 0.6
+INPUT_SPACE = 2.4  # between the comparator's two input lines
 
 
 def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size, logic_layout, logic_size):
@@ -142,11 +143,12 @@ def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size
     # Metal5 runs up and down beside the core, Metal4 across.
     # VSS also rises into the logic's ptap strip, at a place clear of the logic's stubs.
     gap_low = snap(core_size[0] + 1.0)
-    x_vss = clear_x(layout, centre(logic_ports["VSS"]["box"])[1], gap_low, snap(gap_low + 8.0),
-                    ("Metal2", "Metal3", "Metal4"), margin=0.45)
-    free = (snap(gap_low + index * TRACK_PITCH) for index in range(40))
-    free = [x for x in free if abs(x - x_vss) > TRACK_PITCH + 0.05]
-    columns = {"VSS": x_vss, "VDD": free[0], "CMP_P": free[2], "CMP_N": free[3]}
+    # CMP_P and CMP_N keep the supplies between them, because CMP_P steps by most of
+    # VDD at START and any coupling onto the replica node CMP_N shifts the crossing.
+    x_vss = clear_x(layout, centre(logic_ports["VSS"]["box"])[1], snap(gap_low + INPUT_SPACE / 2),
+                    snap(gap_low + 5.0), ("Metal2", "Metal3", "Metal4"), margin=0.45)
+    columns = {"CMP_N": gap_low, "VSS": x_vss, "VDD": snap(x_vss + INPUT_SPACE / 2),
+               "CMP_P": snap(x_vss + INPUT_SPACE)}
 
     # REFERENCE LINES
     # SREF and PB rise beside the pair's exits and run over the logic's ntap strip.
@@ -170,16 +172,24 @@ def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size
 
     # COMPARATOR INPUTS
     # Each leaves its core track upwards on Metal4, clear of the lower channel's tabs,
-    # crosses to its column and drops onto the comparator's input track.
+    # crosses to its column and reaches the comparator's input track, CMP_P from the
+    # side along its own height and CMP_N from above, so that the two never run side by side.
     y_switches = centre(core_ports["SW_DIO"]["box"])[1]
-    for index, net in enumerate(("CMP_N", "CMP_P")):
+    for net, y_across in (("CMP_N", snap(y_switches - 5.0)), ("CMP_P", snap(y_switches - 5.0 + INPUT_SPACE))):
         box = core_ports[net]["box"]
         y_track = centre(box)[1]
         x_take = clear_x(layout, y_track, box[0] + 0.5, box[2] - 0.5, ("Metal3", "Metal4"), prefer="high")
-        y_across = snap(y_switches - 5.0 + index * TRACK_PITCH)
         stack(layout, x_take, y_track, "Metal2", "Metal4")
         wire(layout, "Metal4", [(x_take, y_track), (x_take, y_across), (columns[net], y_across)])
-        _drop_on_track(layout, cmp_ports[net]["box"], columns[net], y_across)
+        stack(layout, columns[net], y_across, "Metal4", "Metal5")
+    _drop_on_track(layout, cmp_ports["CMP_P"]["box"], columns["CMP_P"], snap(y_switches - 5.0 + INPUT_SPACE))
+    box = cmp_ports["CMP_N"]["box"]
+    y_above = snap(cmp_size[1] + 1.0)
+    x_take = clear_x(layout, centre(box)[1], box[0] + 0.5, box[2] - 0.5, ("Metal3", "Metal4"), prefer="high")
+    wire(layout, "Metal5", [(columns["CMP_N"], snap(y_switches - 5.0)), (columns["CMP_N"], y_above)])
+    stack(layout, columns["CMP_N"], y_above, "Metal4", "Metal5")
+    wire(layout, "Metal4", [(columns["CMP_N"], y_above), (x_take, y_above), (x_take, centre(box)[1])])
+    stack(layout, x_take, centre(box)[1], "Metal2", "Metal4")
 
     # LOGIC PINS
     # EN, SMP, START and OUT rise to the top edge on Metal5; EN and CROSSED also run
