@@ -170,8 +170,9 @@ VSTART start 0 dc 0 PWL(0 0
 
 * OUT switches within one 2 ns step, and with the default truncation tolerance
 * ngspice took no point on the edge, so START to OUT came out in 2 ns steps
-* (1.4 LSB). trtol=1 puts points on the edge for 25% more run time.
-.option trtol=1
+* (1.4 LSB). trtol=1 puts points on the edge. With trapezoidal integration it
+* stopped on a too small time step at ff 85 C after an OUT edge, so Gear is used.
+.option trtol=1 method=gear
 .tran 1n 50099n 0 2n
 
 .control
