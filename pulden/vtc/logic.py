@@ -15,8 +15,10 @@ INPUTS = ("EN", "SMP", "START", "CROSSED", "OUT")
 class LogicDevices:
     nmos: Nmos = Nmos(w=0.3, l=0.13)
     pmos: Pmos = Pmos(w=0.6, l=0.13)
-    delay_nmos: Nmos = Nmos(w=0.3, l=2.5)  # slow stages give the switches' non-overlap
-    delay_pmos: Pmos = Pmos(w=0.3, l=2.5)
+    delay_nmos: Nmos = Nmos(w=0.3, l=1.5)  # slow stages give the switches' non-overlap
+    delay_pmos: Pmos = Pmos(w=0.3, l=1.5)
+    margin_nmos: Nmos = Nmos(w=0.3, l=1.0)  # a few tenths of a nanosecond where less will do
+    margin_pmos: Pmos = Pmos(w=0.3, l=1.0)
     driver_nmos: Nmos = Nmos(w=0.6, l=0.13)  # OUT leaves the block
     driver_pmos: Pmos = Pmos(w=1.2, l=0.13)
 
@@ -69,12 +71,18 @@ def schematic(devices=LogicDevices()):
         *nor(d, "CLRB", ("ENB", "SMP"), "CLRB"),
         *inverter(d, "CLR", "CLRB", "CLR"),
 
-        # track and hold: SW_BOT opens before SW_SMP, SW_LS closes after both
+        # track and hold: SW_BOT opens before SW_SMP, SW_LS closes after both and
+        # opens before SW_BOT closes. Slow stages set each gap, because one gate
+        # delay was 0.14 ns at ff 85 C.
         *inverter(d, "SMPB", "SMP", "SMPB"),
-        *nor(d, "LS", ("SMP", "SW_SMP"), "SW_LS"),
-        *nor(d, "BOT", ("SMPB", "SW_LS"), "SW_BOT"),
+        *nor(d, "LS", ("SMP", "SMPF"), "SW_LS"),
+        *nor(d, "BOT", ("SMPB", "LSX"), "SW_BOT"),
+        *inverter(d, "LSD", "SW_LS", "LSD", d.margin_nmos, d.margin_pmos),
+        *inverter(d, "LSX", "LSD", "LSX"),
         *inverter(d, "SMPD", "SW_BOT", "SMPD", d.delay_nmos, d.delay_pmos),
         *inverter(d, "SMP", "SMPD", "SW_SMP"),
+        *inverter(d, "SMPE", "SW_SMP", "SMPE", d.delay_nmos, d.delay_pmos),
+        *inverter(d, "SMPF", "SMPE", "SMPF"),
 
         # arming on the START edge: READY once START was low after the clear
         *inverter(d, "STARTB", "START", "STARTB"),
@@ -85,13 +93,15 @@ def schematic(devices=LogicDevices()):
         *inverter(d, "OUT", "OUTB", "OUT", d.driver_nmos, d.driver_pmos),
 
         # ramp: SW_DIO and SW_HOLDB open before SW_RAMP closes, and close after it opens
+        # SW_DIO waits for SW_RAMPB, so that the PMOS half of the ramp switch is off too.
         *nor(d, "RAMP", ("ARMB", "DONE"), "RAMP"),
         *inverter(d, "RAMPB", "RAMP", "RAMPB"),
-        *nor(d, "DIO", ("RAMP", "SW_RAMP"), "SW_DIO"),
+        *nor(d, "DIO", ("RAMP", "RAMPX"), "SW_DIO"),
         *inverter(d, "HOLDB", "SW_DIO", "SW_HOLDB"),
         *inverter(d, "HOLD", "SW_HOLDB", "HOLD", d.delay_nmos, d.delay_pmos),
         *nor(d, "RSW", ("RAMPB", "HOLD"), "SW_RAMP"),
         *inverter(d, "RSWB", "SW_RAMP", "SW_RAMPB"),
+        *inverter(d, "RAMPX", "SW_RAMPB", "RAMPX", d.margin_nmos, d.margin_pmos),
     )
     return Cell("vtc_logic", PORTS, instances)
 

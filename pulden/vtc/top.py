@@ -134,10 +134,14 @@ def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size
     ref_x = snap(right_x + ref_size[0])
     ref_y = snap(top - ref_size[1])
     ref_ports = layout.place(ref_layout, ref_x, ref_y, "REF", mirror=True)
-    cmp_x = snap(right_x + cmp_size[0])
+    # The comparator is the wider cell, and under the reference it may reach back
+    # under the logic, so the two share their right edge.
+    cmp_x = ref_x
+    if cmp_x - cmp_size[0] < core_size[0] + 8.0:
+        raise RouteError("the comparator leaves no room for the columns beside the core")
     cmp_ports = layout.place(cmp_layout, cmp_x, 0.0, "CMP", mirror=True)
     if cmp_size[1] + CELL_GAP > ref_y:
-        raise RouteError(f"the comparator ({cmp_size[1]:g} um) and the reference do not fit under the logic")
+        raise RouteError(f"the comparator ({cmp_size[1]:g} um) and the reference do not fit under each other")
 
     # GAP COLUMNS
     # Metal5 runs up and down beside the core, Metal4 across.
@@ -145,8 +149,9 @@ def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size
     gap_low = snap(core_size[0] + 1.0)
     # CMP_P and CMP_N keep the supplies between them, because CMP_P steps by most of
     # VDD at START and any coupling onto the replica node CMP_N shifts the crossing.
+    x_last = min(centre(logic_ports[net]["box"])[0] for net in logic.INPUTS) - INPUT_SPACE - 1.0
     x_vss = clear_x(layout, centre(logic_ports["VSS"]["box"])[1], snap(gap_low + INPUT_SPACE / 2),
-                    snap(gap_low + 5.0), ("Metal2", "Metal3", "Metal4"), margin=0.45)
+                    snap(x_last), ("Metal2", "Metal3", "Metal4"), margin=0.45)
     columns = {"CMP_N": gap_low, "VSS": x_vss, "VDD": snap(x_vss + INPUT_SPACE / 2),
                "CMP_P": snap(x_vss + INPUT_SPACE)}
 
@@ -274,7 +279,7 @@ def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size
     for net, (layer, x, y) in pins.items():
         layout.label(layer, net, x, y)
 
-    return layout, {"top": top, "right": snap(right_x + max(ref_size[0], cmp_size[0])), "pins": pins,
+    return layout, {"top": top, "right": ref_x, "pins": pins,
                     "core": core_ports, "logic": logic_ports, "ref": ref_ports, "cmp": cmp_ports}
 
 
