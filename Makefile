@@ -26,6 +26,8 @@ views: all
 	cp $(BUILD)/vtc_core/vtc_core.spice $(BUILD)/vtc_core/vtc_core.lef $(VIEWS)/
 	cp $(BUILD)/vtc_ref/vtc_ref.spice $(BUILD)/vtc_ref/vtc_ref.lef $(VIEWS)/
 	cp $(BUILD)/vtc_cmp/vtc_cmp.spice $(BUILD)/vtc_cmp/vtc_cmp.lef $(VIEWS)/
+	cp $(BUILD)/vtc_logic/vtc_logic.spice $(BUILD)/vtc_logic/vtc_logic.lef $(VIEWS)/
+	cp $(BUILD)/vtc/vtc.spice $(BUILD)/vtc/vtc.lef $(VIEWS)/
 
 guard-ring: all
 	klayout -b -r rules/guard_ring.drc -rd input=$(BUILD)/vtc_isrc/vtc_isrc.gds -rd cell=vtc_isrc
