@@ -3,15 +3,17 @@ VTC design review
 
 The VTC samples VIN on the MIM capacitor Cs, stacks Cs on the single-transistor
 OTA MN1 and discharges it with a degenerated PMOS current, so the time from
-START to OUT is proportional to VIN. Three rounds of review of the plan (Pulden
-architecture) gave the 18 findings of Design review of the VTC plan, and the
+START to OUT is proportional to VIN. The reviews of the plan (Pulden
+architecture) gave the 23 findings of Design review of the VTC plan, and the
 plan was changed for each. Built so far are the current-source pair
 ``vtc_isrc`` with its guard-ring rule, the device tables, the noise arithmetic,
 ``size_vtc``, the core ``vtc_core`` with its ``core_ramp`` bench, the
 per-corner noise overlay with its ``noise_hold`` bench, the reference
-``vtc_ref`` with its ``ref_settle`` bench, and the comparator ``vtc_cmp`` with
-its ``cmp_delay`` and ``cmp_noise_hold`` benches. Every other cover is not built
-yet and stands open in the pending list of the sign-off. Figures quoted here
+``vtc_ref`` with its ``ref_settle`` bench, the comparator ``vtc_cmp`` with
+its ``cmp_delay`` and ``cmp_noise_hold`` benches, the control logic
+``vtc_logic``, and the whole block ``vtc`` with its transfer and supply
+benches. Every other cover is not built yet and stands open in the pending
+list of the sign-off. Figures quoted here
 for the reference and the comparator come from ``signoff run signoff/vtc.toml``
 on commit fc90197.
 
@@ -67,9 +69,12 @@ Findings
      - cmp_delay on the extracted ``vtc_cmp`` at six corners: CROSSED never
        rises before the true crossing (row cmp_early), and the first stage's
        time constant is 9.4 ns at ff 0 C (row cmp_time_constant, 10 ns). The
-       inl row of the transfer bench with its edge check at 0 V and 5 mV is
-       not built yet, open in the pending list. core_inl judges the capacitor
-       voltage alone and does not cover the comparator.
+       transfer bench on the extracted ``vtc`` at six corners (commit
+       233b8ac): an edge comes 43.8 to 70.3 ns after START at 0 V and 46.9 to
+       74.9 ns at 5 mV (rows transfer_edge_zero and transfer_edge_five,
+       100 ns), and no OUT rises before START in any slot. Its inl row misses
+       at three corners (1.31 LSB at ff 85 C), for the cause of findings 20
+       and 21, and stands in the pending list.
    * - 4\. CI time with noise faults
      - The quarter_cs and noise_factor_two faults each run the noise bench
        again, and that bench holds over 70% of the bench time. Three noise
@@ -128,9 +133,9 @@ Findings
      - The divider legs are short (finding 1), the dummies of the resistor
        pair are short end segments, and Pulden reports the rppd area beside
        Cs.
-     - ``vtc_isrc`` writes its rppd area beside Cs in its sizing record. The
-       area row judges the whole block and is open in the pending list until
-       ``vtc`` is laid out.
+     - The area row on ``vtc``: 212.44 x 88.36 um, 18,773 um2 against
+       20,000 um2, with Cs at 729 um2 and the pair's rppd at 1,928 um2
+       (``build/vtc/layout.json`` and signoff lvs on commit 233b8ac).
    * - 9\. A missed design target aborts the quarter-capacitor fault
      - The quarter_cs patch in ``size_vtc`` makes Pulden's own noise check
        fail. If that miss stops the build, the sign-off counts the fault as
@@ -149,8 +154,14 @@ Findings
      - High
      - EN low and SMP high disarm OUT by level, and SMP high clears OUT
        whatever EN is (VTC design rules, section Control logic).
-     - Not built yet, open in the pending list (the startup bench waking after
-       a finished conversion and after a ramp cut short, at six corners).
+     - ``vtc_logic`` clears its three latches with CLR = not EN or SMP.
+       ``tests/test_logic.py`` runs the schematic at tt 27 C, ff 85 C and
+       ss 0 C: a START with EN low, a START during track and a START held high
+       over the SMP fall arm nothing, and after a ramp cut short by EN OUT
+       stays low until the next START and crossing. The startup bench on the
+       extracted block, which wakes after a finished conversion and after a
+       ramp cut short at six corners, is not built yet, open in the pending
+       list.
    * - 11\. Edge noise without the comparator's loads
      - The overlay gave the comparator only its input pair, so with 240 uV
        across Cs and 125 uV from the pair the bench reports 271 uV and passes.
@@ -203,8 +214,9 @@ Findings
      - LVS of ``vtc_core``, and core_ramp on the extracted ``vtc_core`` at six
        corners, which judges core_inl and prints the stored capacitor voltage
        after the level shift. ``vtc_cmp`` has only gates on CMP_P (51 to
-       57 fF at balance). The inl row with ``vtc_cmp`` attached is not built
-       yet, open in the pending list.
+       57 fF at balance). The inl row of the transfer bench on ``vtc`` comes to
+       0.69 to 1.31 LSB (commit 233b8ac), above the row at three corners and
+       open in the pending list, for the kick of findings 20 and 21.
    * - 15\. No headroom for the reference at ss 0 C
      - With SREF at VDD/2 the drawn pair needs its gate line at 0.09 V at
        ss 0 C, below where an amplifier output stops. The current falls to 76
@@ -257,9 +269,57 @@ Findings
      - EN low resets the phase state to stop and clears OUT and its arming
        (Pulden architecture, section Phases). A bench that starts from an
        operating point with EN low fails when a logic node lies between 0.2
-       and 1.0 V.
-     - Not built yet. The startup bench is open in the pending list, and the
-       powerdown bench, a stretch row, is listed there as a comment.
+       and 1.0 V. Nodes between two series devices that are both off
+       (LOGIC_STACK_*) carry no logic level and are left out, because leakage
+       alone sets them (0.19 to 1.03 V at six corners in an operating point of
+       the schematic).
+     - The supply bench on the extracted ``vtc`` at six corners (commit
+       233b8ac) starts with EN low, and every one of its 30 logic nodes lies
+       within 0.3 mV of a rail. ``tests/test_logic.py`` finds every logic node outside
+       the band at three corners on the schematic and 0.8 nA of supply at
+       tt 27 C, and ``tests/test_transfer.py`` shows that a node at 0.21 or
+       0.99 V fails the check. The startup and powerdown benches are not built
+       yet, open in the pending list.
+   * - 19\. A group of four cannot wake within the start-up budget
+     - Four pairs on one PB settle to 0.1% in 0.61 to 0.94 us, limited by the
+       amplifier's slew, and the first conversion at ss is 1.65 LSB off.
+     - High
+     - The leader's amplifier gets a slew boost sized for four pairs.
+     - Not built yet: ``vtc`` has no LEAD port and PB is no port.
+   * - 20\. A replica fed from PB loads the gate line
+     - A k-fold replica fed from PB adds k - 1 branches to the gate line and
+       delays the reference's settling, and k = 4 does not reach the 10 ns
+       recovery.
+     - High
+     - The plan no longer prescribes a k-fold replica; any replica current
+       comes from a source that is not on PB.
+     - Not built yet. ``vtc`` keeps the drawn replica fed by the reference
+       branch. On ``vtc`` we found that CMP_P and CMP_N routed side by side
+       over about 100 um raised the INL at tt 85 C from 1.12 to 3.90 LSB, so
+       the two inputs now run apart (notes of ``vtc``, section Layout).
+   * - 21\. What remains after a kick-free CMP_N comes from MN1's loop
+     - With CMP_N ideal the delay spread is still 0.15 to 0.45 LSB, from
+       CMP_P's charge dumped on MN1's drain at START.
+     - Medium
+     - The transfer bench prints the gate node at the 50 mV crossing and the
+       comparator's delay spread as an own row.
+     - Not built yet. The transfer bench prints START to OUT and the INL, not
+       yet the gate node or the delay spread.
+   * - 22\. The area table was stale
+     - The drawn cells total 16,231 um2 without logic, and the tightest
+       placement of the outlines leaves about 2,900 um2 for logic, spacing and
+       any new source.
+     - Medium
+     - The area table is rebuilt from the drawn outlines, and the cells may be
+       re-packed at the top level.
+     - The area row on ``vtc``: 18,773 um2 with the logic (1,237 um2), its
+       wiring and spacing (commit 233b8ac), 1,227 um2 under the row.
+   * - 23\. A channel's EN does not control a shared pair
+     - A follower with EN low beside an awake leader still draws both branch
+       currents, and a leader that sleeps stops every follower's ramp.
+     - Medium
+     - The channels of a group share one EN, and the datasheet says so.
+     - Not built yet: channels do not share a reference yet.
 
 Changes made by the project
 ---------------------------

@@ -2,8 +2,10 @@ VTC design rules
 ================
 
 These rules apply to the control logic, the noise overlay and the startup bench
-of the VTC, none of which is built yet. Each part must meet them when it is
-built. They come from findings 10 to 13 and 16 to 18 of the design review.
+of the VTC. They come from findings 10 to 13 and 16 to 18 of the design review.
+The control logic ``vtc_logic`` and the overlay's hold checks are built (notes
+of ``vtc`` and of ``vtc_core``). The noise bench and the startup bench are not
+built yet and must meet them when they are.
 
 Control logic
 -------------
