@@ -33,6 +33,19 @@ Built so far:
 | `vtc_core` | the sampling capacitor Cs, MN1, the Vota replica with its decoupling capacitor, the seven switches and `vtc_isrc`, the NMOS in a ptap ring |
 | `vtc_ref` | the reference amplifier that holds SREF at 2/3 VDD by driving the gate line PB, the divider of three matched rppd legs, and EN gating |
 | `vtc_cmp` | the comparator, a PMOS input pair for the low common mode of Vota, a second stage and an inverter to CROSSED, gated by EN |
+| `vtc_logic` | the switch phases from SMP, START, EN and CROSSED and the OUT latch, from sg13_lv devices; EN low or SMP high clears it |
+| `vtc` | the whole converter: the core with the logic above its switch row, the reference over the comparator beside it |
+
+The ports of `vtc`:
+
+| Port | Description |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| VIN | input, 0 to 0.5 V |
+| EN | high for active, low turns every current off and resets the logic |
+| SMP | high to track, the falling edge takes the sample; high also clears OUT |
+| START | the rising edge starts the ramp |
+| OUT | rises at the first comparator crossing after START |
 
 The ports of `vtc_core`:
 
@@ -93,12 +106,14 @@ KLayout module that the tests use.
 | `pulden/vtc/core.py` | schematic and placement of `vtc_core` |
 | `pulden/vtc/ref.py` | sizing, schematic, placement and settling prediction of `vtc_ref` |
 | `pulden/vtc/cmp.py` | sizing, schematic and placement of `vtc_cmp` |
+| `pulden/vtc/logic.py` | schematic and placement of `vtc_logic` |
+| `pulden/vtc/top.py` | the flat schematic and the placement and routing of the whole block `vtc` |
 | `pulden/vtc/size.py` | `size_vtc` and the prediction |
 | `pulden/measure.py` | the post scripts of the benches (INL, ramp, prediction error, logic levels with EN low) |
 | `pulden/decks.py` | the transfer and supply decks of the whole converter, written into `benches/` by `python3 -m pulden.decks` |
 | `pulden/ref_measure.py` | settling time, phase margin and output floor of ref_settle |
 | `pulden/cmp_measure.py`, `pulden/cmp_noise.py` | delay and offset of cmp_delay, and the comparator's overlay with its hold check |
-| `pulden/layout/` | placement records, routing channels, guard rings, transistor pins |
+| `pulden/layout/` | placement records, routing channels, guard rings, transistor pins, rows of logic columns |
 | `pulden/writers/` | ngspice netlist, GDS through KLayout, LEF |
 | `benches/` | ngspice decks of the sign-off's own rows |
 | `views/` | committed netlists and LEFs, written by `make views` and held equal to the build by the sign-off |
