@@ -516,16 +516,23 @@ The run time of noise_hold is set by its counts. The sampling case steps
 at a tenth of R Cs, which is 30,230 ``trnoise`` points at ss 0 C. The current
 case steps 2500 windows of the full-scale ramp and their resets at T_ramp / 25,
 which is 67,527 points. ngspice takes about five time points for each of them
-(134,000 rows in the sampling waveform and 354,000 in the currents at ss 0 C
-in the run below). One corner
-took 623 to 665 s on one core, 176 to 198 s of it in the sampling case and 427
-to 465 s in the currents. This was measured with
-``taskset -c 2-7 signoff sim signoff/vtc.toml noise_hold -j 6`` on commit
-dd75337, so the six corners ran side by side with a core each. The ss 0 C corner
-alone on one core took 590 s (``taskset -c 7 signoff sim signoff/vtc.toml
-noise_hold --corner ss_0`` on commit 14001f9). The post script
-puts no limit in seconds on its ngspice runs. The bench's ``minutes = 45`` in
-the sign-off configuration bounds the deck and the post script alike.
+(133,000 to 136,000 rows in the sampling waveform and 354,000 to 358,000 in the
+currents).
+
+The two transients hold PB with a source at the level that ``vtc_ref`` gives in
+the operating point, while the ``.noise`` runs keep ``vtc_ref`` in place. The
+overlay sources drive held nodes, so the cells in the transients only set the
+operating currents, and PB alone sets those. With ``vtc_ref`` in the
+transients one corner took 623 to 665 s on one core, 176 to 198 s of it in the
+sampling case and 427 to 465 s in the currents (``taskset -c 2-7 signoff sim
+signoff/vtc.toml noise_hold -j 6`` on commit dd75337). Without it one corner
+takes 239 to 278 s, 66 to 80 s in the sampling case and 165 to 192 s in the
+currents (``taskset -c 3-7 signoff sim signoff/vtc.toml noise_hold -j 5`` on
+the tree of commit HOLD_COMMIT, six corners on five cores). Every hold error of
+that run lay within the scatter of the earlier runs: 0.4 to 3.8% for the
+sampling network, 0.6 to 4.2% for the ramp source and 0.2 to 7.8% for MN1. The
+post script puts no limit in seconds on its ngspice runs. The bench's ``minutes
+= 45`` in the sign-off configuration bounds the deck and the post script alike.
 
 Predicted noise
 ---------------

@@ -61,8 +61,15 @@ def _includes(netlist):
     return [f".include {path}" for path in paths]
 
 
-def _head(title, header, netlist, vdd):
-    """Models, the cells, the supply, the switch levels and vtc_ref holding SREF with EN high."""
+def _head(title, header, netlist, vdd, gate_line=None):
+    """Models, the cells, the supply, the switch levels and vtc_ref holding SREF with EN high.
+
+    With gate_line, a source holds PB at that level instead of vtc_ref. The hold
+    transients take this, because their overlay sources drive held nodes and the
+    circuit gives only the operating currents, which PB alone sets. vtc_ref took
+    more than half of their run time.
+    """
+    reference = "xref vdd 0 vdd pb sref vtc_ref" if gate_line is None else f"VPB pb 0 {gate_line:.10g}"
     return [
         f"* {title}, written by pulden.hold",
         header.strip(),
@@ -72,7 +79,7 @@ def _head(title, header, netlist, vdd):
         f"VVDD vdd 0 {vdd:g}",
         f"VHI hi 0 {vdd:g}",
         "VLO lo 0 0",
-        "xref vdd 0 vdd pb sref vtc_ref",
+        reference,
     ]
 
 
@@ -236,11 +243,11 @@ def _time_constant(source_fits, cs, temp_c):
     return resistance * cs
 
 
-def sampling_deck(header, netlist, vdd, vota, source, spacing, count):
+def sampling_deck(header, netlist, vdd, vota, gate_line, source, spacing, count):
     settle = SETTLE_SPACING * spacing / SAMPLE_SPACING
     stop = settle + (count + 1) * spacing
     return "\n".join([
-        *_head("sampling network hold case", header, netlist, vdd),
+        *_head("sampling network hold case", header, netlist, vdd, gate_line),
         f"VIN vin 0 {FULL_SCALE:g}",
         *source.lines(),
         _dut(diode=False),
@@ -286,7 +293,7 @@ def integrator(name, ammeter, current, cs):
     ]
 
 
-def current_deck(header, netlist, vdd, vota, currents, sources, cs, window, count):
+def current_deck(header, netlist, vdd, vota, gate_line, currents, sources, cs, window, count):
     """Both current sources into their held nodes, each integrated on cs over window s after a reset."""
     steps = {source.step for source in sources}
     if len(steps) != 1:
@@ -294,7 +301,7 @@ def current_deck(header, netlist, vdd, vota, currents, sources, cs, window, coun
     step = steps.pop()
     reset, period, release = reset_source(step, window)
     lines = [
-        *_head("ramp source and MN1 hold cases", header, netlist, vdd),
+        *_head("ramp source and MN1 hold cases", header, netlist, vdd, gate_line),
         f"VIN xdut_vin 0 {FULL_SCALE:g}",
         _dut(diode=False),
         *_held(vota),
@@ -391,7 +398,8 @@ def run_holds(header, netlist, vdd, temp_c, cs, ramp_time, folder, counts=(SAMPL
     # SAMPLING NETWORK
     count = counts[0]
     spacing = SAMPLE_SPACING * _time_constant(source_fits, cs, temp_c)
-    deck, instants = sampling_deck(header, netlist, vdd, data["vota"], sources["sampling"], spacing, count)
+    deck, instants = sampling_deck(header, netlist, vdd, data["vota"], data["gate_line"], sources["sampling"],
+                                   spacing, count)
     (folder / "sampling.tran").unlink(missing_ok=True)
     run_deck(deck, folder, "sampling")
     time, (vcs,) = read_waveform(folder / "sampling.tran", 1, instants[-1])
@@ -402,7 +410,7 @@ def run_holds(header, netlist, vdd, temp_c, cs, ramp_time, folder, counts=(SAMPL
     # CURRENT SOURCES
     count = counts[1]
     currents = {"ramp": data["ramp_current"], "mn1": data["mn1_current"]}
-    deck, ends, period = current_deck(header, netlist, vdd, data["vota"], currents,
+    deck, ends, period = current_deck(header, netlist, vdd, data["vota"], data["gate_line"], currents,
                                       [sources["ramp"], sources["mn1"]], cs, ramp_time, count)
     (folder / "currents.tran").unlink(missing_ok=True)
     run_deck(deck, folder, "currents")

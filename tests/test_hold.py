@@ -111,6 +111,22 @@ class DeckTest(unittest.TestCase):
         with self.assertRaises(HoldError):
             hold._head("case", "* models", [], 1.2)
 
+    def test_transients_hold_the_gate_line(self):
+        # the hold transients get PB from a source at the operating point's level, not from vtc_ref
+        fit = Fit(1e-26, 0, 1e3, 4e6, 0)
+        sampling = OverlaySource("sampling", "voltage", "xdut_vin", "vin", fit, 2e-9)
+        deck, _ = hold.sampling_deck("* models", ["core.spice", "ref.spice"], 1.2, 0.25, 0.3984, sampling,
+                                     6e-9, 10)
+        sources = [OverlaySource("ramp", "current", "gate", "0", fit, 28e-9),
+                   OverlaySource("mn1", "current", "drain", "0", fit, 28e-9)]
+        currents, _, _ = current_deck("* models", ["core.spice", "ref.spice"], 1.2, 0.25, 0.3984,
+                                      {"ramp": 6e-7, "mn1": 7e-7}, sources, 0.85e-12, 0.7e-6, 10)
+        for text in (deck, currents):
+            lines = text.splitlines()
+            self.assertIn("VPB pb 0 0.3984", lines)
+            self.assertNotIn("xref vdd 0 vdd pb sref vtc_ref", lines)
+        self.assertIn("xref vdd 0 vdd pb sref vtc_ref", hold.noise_deck("* models", "core.spice", 1.2, 0.25))
+
     def test_missing_netlist_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             present = write(folder, "core.spice", "")
@@ -143,7 +159,7 @@ class DeckTest(unittest.TestCase):
         sources = [OverlaySource("ramp", "current", "gate", "0", fit, 28e-9),
                    OverlaySource("mn1", "current", "drain", "0", fit, 20e-9)]
         with self.assertRaises(HoldError):
-            current_deck("* models", "core.spice", 1.2, 0.25, {"ramp": 6e-7, "mn1": 7e-7}, sources,
+            current_deck("* models", "core.spice", 1.2, 0.25, 0.4, {"ramp": 6e-7, "mn1": 7e-7}, sources,
                          0.85e-12, 0.7e-6, 10)
 
 

@@ -1,3 +1,4 @@
+import concurrent.futures
 import re
 import tempfile
 import unittest
@@ -410,13 +411,18 @@ class SimulationTest(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.cell = logic.schematic()
-        cls.runs = {}
-        for process, temperature, load in CORNERS:
+
+        # the three corners run side by side, each ngspice on one thread
+        def one(corner):
+            process, temperature, load = corner
             with tempfile.TemporaryDirectory() as folder:
                 run_deck(deck(process, temperature, load), folder, "logic")
                 values = read_operating_point(Path(folder) / "op.dat")
                 waves = Waves.read(Path(folder) / "waves.dat", INPUTS + OUTPUTS)
-            cls.runs[f"{process}_{temperature}"] = (values, waves)
+            return f"{process}_{temperature}", (values, waves)
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+            cls.runs = dict(pool.map(one, CORNERS))
 
     def assert_level(self, waves, net, when, high):
         value = waves.at(net, when)
