@@ -528,7 +528,7 @@ sampling case and 427 to 465 s in the currents (``taskset -c 2-7 signoff sim
 signoff/vtc.toml noise_hold -j 6`` on commit dd75337). Without it one corner
 takes 239 to 278 s, 66 to 80 s in the sampling case and 165 to 192 s in the
 currents (``taskset -c 3-7 signoff sim signoff/vtc.toml noise_hold -j 5`` on
-the tree of commit HOLD_COMMIT, six corners on five cores). Every hold error of
+the tree of commit cf5e059, six corners on five cores). Every hold error of
 that run lay within the scatter of the earlier runs: 0.4 to 3.8% for the
 sampling network, 0.6 to 4.2% for the ramp source and 0.2 to 7.8% for MN1. The
 post script puts no limit in seconds on its ngspice runs. The bench's ``minutes
