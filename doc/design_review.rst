@@ -465,8 +465,11 @@ finding.
        named in SIGNOFF_HEADER for command benches only.
      - Low
      - noise_hold is a deck that instantiates ``vtc_core`` and ``vtc_ref``,
-       and its post script runs the ``.noise`` and the transients on both
-       extracted cells. The post script takes its model lines from the
+       and its post script runs the ``.noise`` on both extracted cells. Its
+       transients hold PB with a source at the level of that operating point
+       instead, because the overlay sources drive held nodes there and
+       ``vtc_ref`` took more than half of their run time (notes of
+       ``vtc_core``). The post script takes its model lines from the
        specification's corner of that name when the header file is missing,
        and fails unless its temperature and supply match SIGNOFF_TEMP and
        SIGNOFF_VDD (``pulden.measure.model_header``).
