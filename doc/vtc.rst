@@ -232,7 +232,15 @@ points and START to OUT came out in 2 ns steps (1.4 LSB), and with
 trapezoidal integration and trtol=1 the run stopped on a too small time step
 at ff 85 C.
 
-The supply bench starts from an operating point with EN low, SMP, START low and
+``tests/test_transfer.py`` runs the same deck on a behavioural stand-in of
+``vtc`` (an ideal capacitor, current and comparator with a fixed delay) in
+ngspice. The test holds ramp_us within 1% of C x 0.5 V / I plus the delay, the
+INL below 0.05 LSB, and with a current that rises 10% per volt of the capacitor
+voltage the INL within 10% of the hand value of 2.523 LSB. Its run on commit
+4450a8a gave 734.28 ns against 734.3 ns, 0.0065 LSB and 2.522 LSB.
+
+The transfer bench starts in track with EN high, so SMP high holds every latch
+cleared at its operating point. The supply bench starts from an operating point with EN low, SMP, START low and
 VIN at 0.5 V. EN rises at 0.1 us, and three conversions follow at the
 datasheet timing (SMP high from the cycle's start to 0.6 us, START at 0.7 us, a
 2 us cycle). active_ua is the mean VDD current over the third cycle. The post
