@@ -271,8 +271,8 @@ Findings
        operating point with EN low fails when a logic node lies between 0.2
        and 1.0 V. Nodes between two series devices that are both off
        (LOGIC_STACK_*) carry no logic level and are left out, because leakage
-       alone sets them (0.19 to 1.03 V at six corners in an operating point of
-       the schematic).
+       alone sets them (0.19 to 1.03 V in operating points of the ``vtc_logic``
+       schematic of commit ff10a64 at six corners).
      - The supply bench on the extracted ``vtc`` at six corners (commit
        233b8ac) starts with EN low, and every one of its 30 logic nodes lies
        within 0.3 mV of a rail. ``tests/test_logic.py`` finds every logic node outside

@@ -8,8 +8,8 @@ the control logic ``vtc_logic``. SMP high tracks VIN on Cs. The falling edge of
 SMP takes the sample, and the level shift stacks Cs on MN1. The rising edge of
 START opens MN1's diode and starts the ramp, and OUT rises at the first
 comparator crossing after it. The time from START to OUT is proportional to
-VIN, about 1.4 ns per millivolt at tt 85 C. OUT stays high until SMP rises
-again or EN falls.
+VIN, 1.45 ns per millivolt at tt 85 C (the endpoint slope of the transfer
+bench on commit 233b8ac). OUT stays high until SMP rises again or EN falls.
 
 Pulden writes the schematic of ``vtc`` as one flat subcircuit of kit devices.
 The core keeps its own net and device names (TOP, BOT, GATE, DRAIN, CMP_P,
