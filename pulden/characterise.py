@@ -445,10 +445,11 @@ def _characterise_corners(corners, folder, decks, models):
     return entries
 
 
-def characterise(limits=LIMITS, out=TABLES_FOLDER, workers=2, corners=None):
+def characterise(limits=LIMITS, out=TABLES_FOLDER, workers=2, corners=None, work=None):
     """Simulates the device tables at the corners of limits and writes them to out.
 
-    corners, if given, names a subset of the corners in limits.
+    corners, if given, names a subset of the corners in limits. The ngspice runs go
+    into work, out/work unless given; the decks that made the tables stay in out/decks.
     """
     if isinstance(workers, bool) or not isinstance(workers, int) or not 1 <= workers <= MAX_WORKERS:
         raise ValueError(f"workers = {workers!r} must be an integer from 1 to {MAX_WORKERS}")
@@ -465,7 +466,8 @@ def characterise(limits=LIMITS, out=TABLES_FOLDER, workers=2, corners=None):
     # Corners are dealt round robin, one folder a worker
     shares = [chosen[index::workers] for index in range(workers)]
     shares = [share for share in shares if share]
-    jobs = [(share, out / "work" / f"worker{index}", out / "decks", models)
+    work = out / "work" if work is None else Path(work)
+    jobs = [(share, work / f"worker{index}", out / "decks", models)
             for index, share in enumerate(shares)]
     if len(jobs) == 1:
         results = [_characterise_corners(*jobs[0])]

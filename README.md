@@ -91,6 +91,23 @@ netgen, and the kit in `$PDK_ROOT/ihp-sg13g2`. The package runs from the
 checkout, or installs with `pip install -e ".[test]"`, which also brings the
 KLayout module that the tests use.
 
+## The output folder
+
+A build first checks the kit under `$PDK_ROOT` (its ngspice models, OSDI
+models and KLayout folder) and that `ngspice` and `klayout` are on PATH, and
+stops with a message before it writes anything when one is missing. The device
+tables (`tables/`) and each cell's views (`vtc_isrc/` to `vtc/`) are then
+written into hidden folders beside their place in the output. Only when every
+view of every cell is written do these folders replace the earlier ones, each
+set aside and deleted once its successor stands. A build that fails leaves the
+earlier tables and views as they were and adds none of its own, so a cell's
+netlist, GDS and LEF come from one build. The folders move one after the
+other by renaming; a build killed in that last step can leave cells of two
+builds, or a cell's folder set aside under a hidden name. The ngspice runs of a build go
+to `work/` (tables, the source's and the replica's `.noise` in sizing, the
+noise prediction), written as the build goes and kept after a failure for
+reading. Files get the mode that the umask gives, 0644 under umask 022.
+
 ## Layout of the repository
 
 | Path | Contents |
