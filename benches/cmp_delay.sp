@@ -3,12 +3,13 @@
 * TIMING
 * Four conversions at the two ends of the ramp row, 0.5 and 1.0 us full scale:
 * 50 and 500 mV at the slow slope, then at the fast one. Before each START
-* CMP_P is held at VDD, then it is released to Vota + Vin within 2 ns and falls
-* through Vota and 150 ns past it. EN is low for the first 100 ns and again
+* CMP_P waits 50 mV above Vota, as the core's precharge holds it, then it is
+* released to Vota + Vin within 2 ns and falls through Vota and 150 ns past it. EN is low for the first 100 ns and again
 * from 200 ns after the last conversion.
 .param slow=0.5e6 fast=1.0e6
 .param small=50m large=500m
 .param past=150n hold=300n edge=2n
+.param precharge=50m
 .param t0=600n
 .param w0={small/slow+past} w1={large/slow+past} w2={small/fast+past} w3={large/fast+past}
 .param t1={t0+w0+hold} t2={t1+w1+hold} t3={t2+w2+hold}
@@ -31,8 +32,9 @@ IREF bench vota_ref 0.6u
 XMREF vota_ref vota_ref 0 0 sg13_lv_nmos w=3.3u l=2u ng=1 m=1
 
 * CMP_P
-* HOLD is 1 while CMP_P sits at VDD. RAMP is the capacitor voltage, Vin at START
-* falling at the conversion's slope. SWEEP moves CMP_P in the offset sweep only.
+* HOLD is 1 while CMP_P waits at the precharge level. RAMP is the capacitor
+* voltage, Vin at START falling at the conversion's slope. SWEEP moves CMP_P in
+* the offset sweep only.
 VHOLD hold 0 dc 0 PWL(0 1
 + {t0} 1 {t0+edge} 0 {t0+w0} 0 {t0+w0+edge} 1
 + {t1} 1 {t1+edge} 0 {t1+w1} 0 {t1+w1+edge} 1
@@ -44,7 +46,7 @@ VRAMP ramp 0 dc 0 PWL(0 {small}
 + {t2} {small} {t2+w2} {small-fast*w2} {t2+w2+hold/2} {large}
 + {t3} {large} {t3+w3} {large-fast*w3})
 VSWEEP sweep 0 dc 0
-BCMPP cmp_p 0 V = v(hold)*{vdd} + (1 - v(hold))*(v(vota_ref) + v(ramp)) + v(sweep)
+BCMPP cmp_p 0 V = v(hold)*(v(vota_ref) + {precharge}) + (1 - v(hold))*(v(vota_ref) + v(ramp)) + v(sweep)
 
 .tran 0.1n {tend} 0 0.5n
 

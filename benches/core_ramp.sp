@@ -11,8 +11,10 @@
 * DEVICE UNDER TEST
 * The comparator input switch (SW_CIN, SW_CINB) shares the ramp switch's phases.
 VVDD VDD 0 {vdd}
-xdut VDD 0 vin sw_smp sw_bot sw_ls sw_dio sw_ramp sw_rampb sw_ramp sw_rampb sw_holdb pb sref
-+ cmp_p cmp_n top bot gate drain vtc_core
+* The replica chain runs (ENB low), and SW_PRE holds CMP_P at PRE outside the ramp.
+xdut VDD 0 vin sw_smp sw_bot sw_ls sw_dio sw_ramp sw_rampb sw_ramp sw_rampb sw_pre enb pb sref
++ cmp_p cmp_n top bot gate drain pre vtc_core
+VENB enb 0 0
 
 * REFERENCE AMPLIFIER
 * A higher PB gives less current and a higher SREF, so PB must rise while SREF is
@@ -56,20 +58,20 @@ VDIO sw_dio 0 PWL(0 {vdd}
 + {tstart(10)-10n} {vdd} {tstart(10)-9n} 0 {tstop(10)+5n} 0 {tstop(10)+6n} {vdd}
 + {tstart(11)-10n} {vdd} {tstart(11)-9n} 0 {tstop(11)+5n} 0 {tstop(11)+6n} {vdd}
 + {tstart(12)-10n} {vdd} {tstart(12)-9n} 0 {tstop(12)+5n} 0 {tstop(12)+6n} {vdd})
-VHOLDB sw_holdb 0 PWL(0 0
-+ {tstart(0)-5n} 0 {tstart(0)-4n} {vdd} {tstop(0)+5n} {vdd} {tstop(0)+6n} 0
-+ {tstart(1)-5n} 0 {tstart(1)-4n} {vdd} {tstop(1)+5n} {vdd} {tstop(1)+6n} 0
-+ {tstart(2)-5n} 0 {tstart(2)-4n} {vdd} {tstop(2)+5n} {vdd} {tstop(2)+6n} 0
-+ {tstart(3)-5n} 0 {tstart(3)-4n} {vdd} {tstop(3)+5n} {vdd} {tstop(3)+6n} 0
-+ {tstart(4)-5n} 0 {tstart(4)-4n} {vdd} {tstop(4)+5n} {vdd} {tstop(4)+6n} 0
-+ {tstart(5)-5n} 0 {tstart(5)-4n} {vdd} {tstop(5)+5n} {vdd} {tstop(5)+6n} 0
-+ {tstart(6)-5n} 0 {tstart(6)-4n} {vdd} {tstop(6)+5n} {vdd} {tstop(6)+6n} 0
-+ {tstart(7)-5n} 0 {tstart(7)-4n} {vdd} {tstop(7)+5n} {vdd} {tstop(7)+6n} 0
-+ {tstart(8)-5n} 0 {tstart(8)-4n} {vdd} {tstop(8)+5n} {vdd} {tstop(8)+6n} 0
-+ {tstart(9)-5n} 0 {tstart(9)-4n} {vdd} {tstop(9)+5n} {vdd} {tstop(9)+6n} 0
-+ {tstart(10)-5n} 0 {tstart(10)-4n} {vdd} {tstop(10)+5n} {vdd} {tstop(10)+6n} 0
-+ {tstart(11)-5n} 0 {tstart(11)-4n} {vdd} {tstop(11)+5n} {vdd} {tstop(11)+6n} 0
-+ {tstart(12)-5n} 0 {tstart(12)-4n} {vdd} {tstop(12)+5n} {vdd} {tstop(12)+6n} 0)
+VPRE sw_pre 0 PWL(0 {vdd}
++ {tstart(0)-5n} {vdd} {tstart(0)-4n} 0 {tstop(0)+5n} 0 {tstop(0)+6n} {vdd}
++ {tstart(1)-5n} {vdd} {tstart(1)-4n} 0 {tstop(1)+5n} 0 {tstop(1)+6n} {vdd}
++ {tstart(2)-5n} {vdd} {tstart(2)-4n} 0 {tstop(2)+5n} 0 {tstop(2)+6n} {vdd}
++ {tstart(3)-5n} {vdd} {tstart(3)-4n} 0 {tstop(3)+5n} 0 {tstop(3)+6n} {vdd}
++ {tstart(4)-5n} {vdd} {tstart(4)-4n} 0 {tstop(4)+5n} 0 {tstop(4)+6n} {vdd}
++ {tstart(5)-5n} {vdd} {tstart(5)-4n} 0 {tstop(5)+5n} 0 {tstop(5)+6n} {vdd}
++ {tstart(6)-5n} {vdd} {tstart(6)-4n} 0 {tstop(6)+5n} 0 {tstop(6)+6n} {vdd}
++ {tstart(7)-5n} {vdd} {tstart(7)-4n} 0 {tstop(7)+5n} 0 {tstop(7)+6n} {vdd}
++ {tstart(8)-5n} {vdd} {tstart(8)-4n} 0 {tstop(8)+5n} 0 {tstop(8)+6n} {vdd}
++ {tstart(9)-5n} {vdd} {tstart(9)-4n} 0 {tstop(9)+5n} 0 {tstop(9)+6n} {vdd}
++ {tstart(10)-5n} {vdd} {tstart(10)-4n} 0 {tstop(10)+5n} 0 {tstop(10)+6n} {vdd}
++ {tstart(11)-5n} {vdd} {tstart(11)-4n} 0 {tstop(11)+5n} 0 {tstop(11)+6n} {vdd}
++ {tstart(12)-5n} {vdd} {tstart(12)-4n} 0 {tstop(12)+5n} 0 {tstop(12)+6n} {vdd})
 VRAMP sw_ramp 0 PWL(0 0
 + {tstart(0)} 0 {tstart(0)+1n} {vdd} {tstop(0)} {vdd} {tstop(0)+1n} 0
 + {tstart(1)} 0 {tstart(1)+1n} {vdd} {tstop(1)} {vdd} {tstop(1)+1n} 0

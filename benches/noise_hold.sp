@@ -9,7 +9,7 @@ VHI hi 0 {vdd}
 VLO lo 0 0
 VIN vin 0 0.5
 xref vdd 0 vdd pb sref vtc_ref
-xdut vdd 0 vin hi hi lo hi lo hi lo hi lo pb sref cmp_p cmp_n top bot gate drain vtc_core
+xdut vdd 0 vin hi hi lo hi lo hi lo hi hi lo pb sref cmp_p cmp_n top bot gate drain pre vtc_core
 
 .control
 op

@@ -180,12 +180,18 @@ run
 let half = v(vdd)[0] / 2
 let supply_v = v(vdd)[0]
 let finish = time[length(time) - 1]
+let held = v(xdut.top) - v(xdut.bot)
 echo "* transfer slots, written by benches/transfer.sp" > transfer.dat
 print supply_v >> transfer.dat
 * Each figure starts at -1, which stays where its measure fails, so that the post
 * script refuses the slot rather than reading the previous one. A slot runs from
 * its SMP rise to the next one, and every edge is sought inside it. Note that meas
 * keeps seven digits, 10 ps at the end of the run or 1/100 of a time LSB.
+* The crossing is where the voltage held on Cs falls through zero after START,
+* and GATE is read there. The warm-up and the edge checks may have none, because
+* at 0 V the capacitor starts at or below zero, and the post script accepts that
+* for them only. The crossing is sought only when the voltage starts above zero
+* and goes below it, because a failed meas prints an error.
 let slot = 0
 let begin = 0
 while slot < 49
@@ -198,13 +204,23 @@ while slot < 49
   let start_s = -1
   let out_s = -1
   let early_v = -1
+  let cross_s = -1
+  let gate_v = -1
   let settled = begin + 2e-07
   let after = begin + 2e-08
   meas tran input find v(vin) at=$&settled > /dev/null
   meas tran start_s when v(start)=$&half rise=1 from=$&begin to=$&close > /dev/null
   meas tran early_v max v(out) from=$&after to=$&start_s > /dev/null
   meas tran out_s when v(out)=$&half rise=1 from=$&start_s to=$&close > /dev/null
-  print slot input start_s out_s early_v >> transfer.dat
+  let held_start = 0
+  let held_least = 0
+  meas tran held_start find held at=$&start_s > /dev/null
+  meas tran held_least min held from=$&start_s to=$&close > /dev/null
+  if held_start > 0 & held_least < 0
+    meas tran cross_s when held=0 fall=1 from=$&start_s to=$&close > /dev/null
+    meas tran gate_v find v(xdut.gate) at=$&cross_s > /dev/null
+  end
+  print slot input start_s out_s early_v cross_s gate_v >> transfer.dat
   let begin = close
   let slot = slot + 1
 end

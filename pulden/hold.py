@@ -44,8 +44,8 @@ def _dut(diode):
     nets = {
         "VDD": "vdd", "VSS": "0", "VIN": "xdut_vin", "SW_SMP": "hi", "SW_BOT": "hi", "SW_LS": "lo",
         "SW_DIO": "hi" if diode else "lo", "SW_RAMP": "lo", "SW_RAMPB": "hi", "SW_CIN": "lo",
-        "SW_CINB": "hi", "SW_HOLDB": "lo", "PB": "pb", "SREF": "sref", "CMP_P": "cmp_p", "CMP_N": "cmp_n",
-        "TOP": "top", "BOT": "bot", "GATE": "gate", "DRAIN": "drain",
+        "SW_CINB": "hi", "SW_PRE": "hi", "ENB": "lo", "PB": "pb", "SREF": "sref", "CMP_P": "cmp_p",
+        "CMP_N": "cmp_n", "TOP": "top", "BOT": "bot", "GATE": "gate", "DRAIN": "drain", "PRE": "pre",
     }
     missing = [port for port in core.PORTS if port not in nets]
     if missing:

@@ -3,7 +3,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 FULL_SCALE = 0.5  # V
@@ -27,9 +27,9 @@ TRANSFER_INPUTS = tuple([(50 + k) / 1e3 for k in range(11)] + [(60 + 440 * k / 3
 EDGE_INPUTS = (0.0, 0.005)  # V, the last two slots
 TRANSFER_SLOTS = (WARM_UP, *TRANSFER_INPUTS, *EDGE_INPUTS)
 SLOT_HEAD = ("supply_v",)
-SLOT_FIELDS = ("slot", "input", "start_s", "out_s", "early_v")
+SLOT_FIELDS = ("slot", "input", "start_s", "out_s", "early_v", "cross_s", "gate_v")
 LEVEL_TOLERANCE = 1e-6  # V, a thousandth of an LSB, so that six printed digits still pass
-UNMEASURED = -0.5  # V, below which early_v is the deck's -1 of a failed measure
+UNMEASURED = -0.5  # V, below which early_v or gate_v is the deck's -1 of a failed measure
 
 # Files of supply
 SUPPLY_DATA = "supply.dat"
@@ -296,10 +296,17 @@ class Slot:
     start: float  # s, START through half the supply
     out: float  # s, first OUT rise after START within the slot
     early: float  # V, highest OUT from 20 ns after the slot's SMP rise until START
+    cross: float | None  # s, voltage on Cs falling through zero after START, None if it never does
+    gate: float | None  # V, GATE at the crossing
 
     @property
     def time(self):
         return self.out - self.start
+
+    @property
+    def delay(self):
+        """OUT rise after the crossing, in s, or None without a crossing."""
+        return None if self.cross is None else self.out - self.cross
 
     @property
     def name(self):
@@ -318,7 +325,9 @@ def read_slots(path):
     """The supply and the slots of transfer.dat in the deck's order.
 
     A gap, a slot at another level than the deck's, a missing START or OUT edge and
-    OUT high before START all raise, naming the slot and its level.
+    OUT high before START all raise, naming the slot and its level. So does a conversion
+    without a crossing or without GATE there. The warm-up and the edge checks may lack
+    the crossing, and their cross and gate are then None.
     """
     path = Path(path)
     (supply,), records = read_records(path, SLOT_FIELDS, "slot", SLOT_HEAD)
@@ -326,8 +335,8 @@ def read_slots(path):
         raise MeasureError(f"{path}: supply_v = {supply!r} is no supply")
 
     slots = []
-    for index, level, start, out, early in records:
-        slot = Slot(len(slots), level, start, out, early)
+    for index, level, start, out, early, cross, gate in records:
+        slot = Slot(len(slots), level, start, out, early, cross, gate)
         if index != slot.index:
             raise MeasureError(f"{path}: {slot.name} is numbered {index:g}")
         if slot.index >= len(TRANSFER_SLOTS):
@@ -344,6 +353,13 @@ def read_slots(path):
             raise MeasureError(f"{path}: {slot.name} has OUT at {early:.4g} V before START")
         if out <= start:
             raise MeasureError(f"{path}: {slot.name} has no OUT edge after START")
+        if cross <= start:
+            if 0 < slot.index <= len(TRANSFER_INPUTS):
+                raise MeasureError(f"{path}: {slot.name}, a conversion, has no crossing of the voltage on Cs "
+                                   "after START")
+            slot = replace(slot, cross=None, gate=None)
+        elif gate < UNMEASURED:
+            raise MeasureError(f"{path}: {slot.name} has no GATE voltage at its crossing")
         slots.append(slot)
 
     if len(slots) < len(TRANSFER_SLOTS):
@@ -369,6 +385,20 @@ def time_inl(inputs, times):
     return endpoint_inl(inputs, times, slope * LSB)
 
 
+def delay_spread(low_delay, high_delay, lsb_time):
+    """Comparator delay at the bottom of the range minus that at the top, in LSB of time.
+
+    Positive when the comparator is slower at the bottom. A missing delay or an LSB
+    that is not positive raises.
+    """
+    low_delay = _number(low_delay, "delay at the bottom")
+    high_delay = _number(high_delay, "delay at the top")
+    lsb_time = _number(lsb_time, "LSB of time")
+    if lsb_time <= 0:
+        raise MeasureError(f"LSB of time = {lsb_time!r} must be positive")
+    return (low_delay - high_delay) / lsb_time
+
+
 def transfer(folder, corner, prediction=PREDICTION):
     _, slots = read_slots(Path(folder) / TRANSFER_DATA)
     conversions = slots[1:1 + len(TRANSFER_INPUTS)]
@@ -385,6 +415,10 @@ def transfer(folder, corner, prediction=PREDICTION):
     slope, offset = endpoint_line(inputs, times)
     inl, where = time_inl(inputs, times)
 
+    # COMPARATOR DELAY
+    bottom, top = conversions[0], conversions[-1]
+    spread = delay_spread(bottom.delay, top.delay, slope * LSB)
+
     return {
         "inl_lsb": inl,
         "inl_at_mv": where * 1e3,
@@ -395,6 +429,10 @@ def transfer(folder, corner, prediction=PREDICTION):
         "offset_ns": offset * 1e9,
         "edge_0mv_ns": low.time * 1e9,
         "edge_5mv_ns": high.time * 1e9,
+        "delay_50mv_ns": bottom.delay * 1e9,
+        "delay_500mv_ns": top.delay * 1e9,
+        "delay_spread_lsb": spread,
+        "gate_50mv_mv": bottom.gate * 1e3,
         "conversions": len(conversions),
     }
 

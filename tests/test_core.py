@@ -1,7 +1,7 @@
 import unittest
 
 from pulden.circuit import flatten
-from pulden.devices import CapCmim, Nmos, Pmos
+from pulden.devices import CapCmim, Nmos, Pmos, Rppd
 from pulden.layout.guard_ring import CONTACT_ENDS, CONTACT_MARGIN, CONTACT_PITCH, side_length
 from pulden.layout.placement import Placement
 from pulden.vtc import core, isrc
@@ -10,12 +10,16 @@ SWITCH_N = Nmos(w=0.3, l=0.13)
 SWITCH_P = Pmos(w=0.3, l=0.13)
 
 
+BOOST = core.BoostDevices(finger=Nmos(w=2.4, l=2.0), count=3, section=Rppd(w=0.5, l=12.85, b=3), sections=15,
+                          tap=Rppd(w=0.5, l=9.495, b=3), chain_switch=Pmos(w=1.0, l=0.13), precharge=SWITCH_N)
+
+
 def devices():
     return core.CoreDevices(
         pair=isrc.size_isrc(cs=0.85e-12), cs=CapCmim(w=23.8, l=23.8), decoupling=CapCmim(w=20.8, l=20.8),
         mn1=Nmos(w=2.4, l=2.0), replica=Nmos(w=2.4, l=2.0), sample=SWITCH_N, bottom=SWITCH_N,
         level_shift=SWITCH_N, diode=SWITCH_N, ramp_n=Nmos(w=0.6, l=0.13), ramp_p=Pmos(w=0.6, l=0.13),
-        input_n=SWITCH_N, input_p=SWITCH_P, hold=SWITCH_P)
+        input_n=SWITCH_N, input_p=SWITCH_P, boost=BOOST)
 
 
 def overlaps(box, other):
@@ -34,7 +38,7 @@ class SchematicTest(unittest.TestCase):
     def test_switch_table(self):
         cell = core.schematic(devices())
         pairs = {name: {cell.instance(name).net("d"), cell.instance(name).net("s")}
-                 for name in ("MSMP", "MBOT", "MLS", "MDIO", "MRN", "MRP", "MCN", "MCP", "MHOLD")}
+                 for name in ("MSMP", "MBOT", "MLS", "MDIO", "MRN", "MRP", "MCN", "MCP")}
         self.assertEqual(pairs["MSMP"], {"VIN", "TOP"})
         self.assertEqual(pairs["MBOT"], {"BOT", "VSS"})
         self.assertEqual(pairs["MLS"], {"BOT", "GATE"})
@@ -42,7 +46,7 @@ class SchematicTest(unittest.TestCase):
         self.assertEqual(pairs["MRN"], pairs["MRP"])
         self.assertEqual(pairs["MRN"], {"TOP", "DRAIN"})
         self.assertEqual(pairs["MCN"], {"DRAIN", "CMP_P"})
-        self.assertEqual(pairs["MHOLD"], {"CMP_P", "VDD"})
+        self.assertNotIn("MHOLD", {instance.name for instance in cell.instances})
         self.assertEqual(cell.instance("CS").nets, ("TOP", "BOT"))
 
 
@@ -67,12 +71,28 @@ class PlacementTest(unittest.TestCase):
                 if plate[0] < item["x"] < plate[2] and plate[1] < item["y"] < plate[3]]
         self.assertEqual(vias, [])
 
+    def test_replica_chain_below_the_capacitors_rising_under_the_decoupling_only(self):
+        pcells = {item["name"]: item for item in self.layout.pcells}
+        caps_bottom = min(pcells[name]["y"] for name in ("CS", "CREP"))
+        chain = [item for name, item in pcells.items() if name.startswith("RCH") or name == "RTAP"]
+        self.assertEqual(len(chain), BOOST.sections + 1)
+        for item in chain:
+            self.assertLess(item["y"] + 0.5, caps_bottom, item["name"])
+        left = pcells["CREP"]["x"]
+        right = left + self.devices.decoupling.w
+        bottom, top = pcells["CREP"]["y"], pcells["CREP"]["y"] + self.devices.decoupling.l
+        rises = [item["box"] for item in self.layout.rects if item["layer"] == "Metal3"
+                 and item["box"][1] < bottom and item["box"][3] > top]
+        self.assertEqual(len(rises), len(core.CHAIN_NETS))
+        for box in rises:
+            self.assertTrue(left < box[0] and box[2] < right, box)
+
     def test_nmos_inside_the_ptap_ring(self):
         ring = {item["name"]: item for item in self.layout.pcells if item["pcell"] == "ptap1"}
         self.assertEqual(set(ring), {"ring_bottom", "ring_top", "ring_left", "ring_right"})
         left, right = ring["ring_left"]["x"], ring["ring_right"]["x"]
         bottom, top = ring["ring_bottom"]["y"], ring["ring_top"]["y"]
-        for name in core.NMOS_ROW:
+        for name in core.nmos_row(self.devices):
             item = next(item for item in self.layout.pcells if item["name"] == name)
             self.assertTrue(left < item["x"] < right and bottom < item["y"] < top, name)
         for name in core.PMOS_ROW:

@@ -207,8 +207,8 @@ if __name__ == "__main__":
 # each side of a 1 pF Cs, the gate node sees 1 Mohm from VDD and 250 kohm to
 # ground (Vota = 0.24 V), and MN1 is 500 kohm from the drain.
 RESISTOR_CORE = """\
-.subckt vtc_core VDD VSS VIN SW_SMP SW_BOT SW_LS SW_DIO SW_RAMP SW_RAMPB SW_CIN SW_CINB SW_HOLDB PB SREF
-+ CMP_P CMP_N TOP BOT GATE DRAIN
+.subckt vtc_core VDD VSS VIN SW_SMP SW_BOT SW_LS SW_DIO SW_RAMP SW_RAMPB SW_CIN SW_CINB SW_PRE ENB PB SREF
++ CMP_P CMP_N TOP BOT GATE DRAIN PRE
 RSMP VIN TOP 10k
 CS TOP BOT 1p
 RBOT BOT VSS 10k
@@ -221,6 +221,7 @@ RSREF2 SREF VSS 2Meg
 RPB PB VSS 1Meg
 RCMPP CMP_P VSS 1Meg
 RCMPN CMP_N VSS 1Meg
+RPRE PRE VSS 1Meg
 .ends vtc_core
 """
 

@@ -25,8 +25,8 @@ OFF_CURRENT = 10e-9
 METAL3_SPACE = 0.21  # M3.b
 
 INPUTS = ("EN", "SMP", "START", "CROSSED")
-OUTPUTS = ("SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_HOLDB", "OUT")
-SWITCH_PORTS = ("SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_HOLDB")
+OUTPUTS = ("SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_PRE", "ENB", "OUT")
+SWITCH_PORTS = ("SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_PRE", "ENB")
 
 
 def hand_column(nmos_nets, pmos_nets, gate="A"):
@@ -45,7 +45,7 @@ class SchematicTest(unittest.TestCase):
     def test_ports(self):
         self.assertEqual(self.cell.ports, (
             "VDD", "VSS", "EN", "SMP", "START", "CROSSED", "SW_SMP", "SW_BOT", "SW_LS", "SW_DIO",
-            "SW_RAMP", "SW_RAMPB", "SW_HOLDB", "OUT"))
+            "SW_RAMP", "SW_RAMPB", "SW_PRE", "ENB", "OUT"))
 
     def test_every_device_is_low_voltage(self):
         kinds = {"MN": (Nmos, "sg13_lv_nmos", "VSS"), "MP": (Pmos, "sg13_lv_pmos", "VDD")}
@@ -459,7 +459,7 @@ class SimulationTest(unittest.TestCase):
                 for fall in SAMPLE_FALLS:
                     when = fall - 10e-9
                     for net, high in (("SW_SMP", True), ("SW_BOT", True), ("SW_LS", False), ("SW_DIO", True),
-                                      ("SW_RAMP", False), ("SW_RAMPB", True), ("SW_HOLDB", False)):
+                                      ("SW_RAMP", False), ("SW_RAMPB", True), ("SW_PRE", True)):
                         self.assert_level(waves, net, when, high)
 
     def test_bottom_plate_opens_before_the_sample_switch(self):
@@ -492,7 +492,7 @@ class SimulationTest(unittest.TestCase):
 
     # RAMP
 
-    def test_diode_and_hold_open_before_the_ramp_switch_closes(self):
+    def test_diode_and_precharge_open_before_the_ramp_switch_closes(self):
         for corner, (_, waves) in self.runs.items():
             with self.subTest(corner):
                 for start in ARMING_STARTS:
@@ -500,8 +500,8 @@ class SimulationTest(unittest.TestCase):
                     closed = min(waves.edge("SW_RAMP", 1, start, end), waves.edge("SW_RAMPB", -1, start, end))
                     assert_order(waves.edge("SW_DIO", -1, start, end), closed,
                                  f"SW_DIO fall to the ramp switch closing at {start * 1e9:g} ns")
-                    assert_order(waves.edge("SW_HOLDB", 1, start, end), closed,
-                                 f"SW_HOLDB rise to the ramp switch closing at {start * 1e9:g} ns")
+                    assert_order(waves.edge("SW_PRE", -1, start, end), closed,
+                                 f"SW_PRE fall to the ramp switch closing at {start * 1e9:g} ns")
 
     def test_crossing_sets_out(self):
         for corner, (_, waves) in self.runs.items():
@@ -511,8 +511,8 @@ class SimulationTest(unittest.TestCase):
                     self.assert_level(waves, "OUT", crossing - 1e-9, False)
                     out = waves.edge("OUT", 1, crossing, end)
                     self.assertGreater(out, crossing + INPUT_EDGE * 1e-9 / 2)
-                    assert_order(waves.edge("SW_RAMP", -1, crossing, end), waves.edge("SW_HOLDB", -1, crossing, end),
-                                 f"SW_RAMP fall to SW_HOLDB fall at {crossing * 1e9:g} ns")
+                    assert_order(waves.edge("SW_RAMP", -1, crossing, end), waves.edge("SW_PRE", 1, crossing, end),
+                                 f"SW_RAMP fall to SW_PRE rise at {crossing * 1e9:g} ns")
 
     # With SW_DIO as the NOR of RAMP and SW_RAMP this gap was one NOR delay, 0.11 ns at
     # ff 85 C with 5 fF on every output.
@@ -535,8 +535,8 @@ class SimulationTest(unittest.TestCase):
                     opened = max(waves.edge("SW_RAMP", -1, when, end), waves.edge("SW_RAMPB", 1, when, end))
                     assert_order(opened, waves.edge("SW_DIO", 1, when, end),
                                  f"ramp switch open to SW_DIO rise at {when * 1e9:g} ns")
-                    assert_order(opened, waves.edge("SW_HOLDB", -1, when, end),
-                                 f"ramp switch open to SW_HOLDB fall at {when * 1e9:g} ns")
+                    assert_order(opened, waves.edge("SW_PRE", 1, when, end),
+                                 f"ramp switch open to SW_PRE rise at {when * 1e9:g} ns")
 
     # DISARM
 
@@ -569,7 +569,7 @@ class SimulationTest(unittest.TestCase):
             with self.subTest(corner):
                 self.assert_level(waves, "SW_RAMP", CUT_SHORT - 1e-9, True)
                 waves.edge("SW_RAMP", -1, CUT_SHORT, CUT_SHORT + SETTLE)
-                for net, high in (("SW_RAMP", False), ("SW_RAMPB", True), ("SW_DIO", True), ("SW_HOLDB", False),
+                for net, high in (("SW_RAMP", False), ("SW_RAMPB", True), ("SW_DIO", True), ("SW_PRE", True),
                                   ("OUT", False)):
                     self.assert_level(waves, net, 2890e-9, high)
 

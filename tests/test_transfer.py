@@ -12,7 +12,8 @@ from pathlib import Path
 
 from pulden import decks
 from pulden.measure import (
-    TRANSFER_INPUTS, MeasureError, logic_levels, read_operating_point, read_slots, supply, time_inl, transfer,
+    SLOT_FIELDS, TRANSFER_INPUTS, MeasureError, delay_spread, logic_levels, read_operating_point, read_slots,
+    supply, time_inl, transfer,
 )
 from pulden.ngspice import run_deck
 
@@ -22,9 +23,12 @@ PREDICTION = CASES / "prediction.json"
 STANDIN = CASES / "vtc_standin.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
-# Stand-in: 1 pF discharged by 0.7 uA gives 714.3 ns at 500 mV, and OUT comes 20 ns after the crossing.
-STANDIN_VALUES = {"cs": 1e-12, "current": 0.7e-6, "bow": 0.0, "delay": 20e-9, "bias": 12e-6, "clear": 1}
+# Stand-in: 1 pF discharged by 0.7 uA gives 714.3 ns at 500 mV, OUT comes 20 ns after the crossing,
+# and GATE is 600 mV there.
+STANDIN_VALUES = {"cs": 1e-12, "current": 0.7e-6, "bow": 0.0, "delay": 20e-9, "gate": 0.6, "bias": 12e-6,
+                  "clear": 1}
 TIME_LSB = 1.44e-6 * 0.5 / 512  # s, 1.40625 ns at 1.44 us/V
+RECORD = len(SLOT_FIELDS)  # lines of a slot in transfer.dat
 
 
 def post(bench, run_folder, project, corner="tt_85"):
@@ -101,6 +105,14 @@ class DeckTest(unittest.TestCase):
         self.assertAlmostEqual(starts[2] - starts[1], 0.5e-6 + 2.3e-6 * 0.05, delta=1e-15)
         self.assertIn(".tran 1n 50099n 0 2n", decks.transfer_deck())
 
+    def test_crossing_nets(self):
+        # The labelled nets of the extracted vtc, and the new fields in every slot record
+        deck = decks.transfer_deck()
+        self.assertIn("let held = v(xdut.top) - v(xdut.bot)", deck)
+        self.assertIn("meas tran cross_s when held=0 fall=1 from=$&start_s to=$&close", deck)
+        self.assertIn("meas tran gate_v find v(xdut.gate) at=$&cross_s", deck)
+        self.assertIn("print slot input start_s out_s early_v cross_s gate_v >> transfer.dat", deck)
+
 
 # TRANSFER POST
 
@@ -108,7 +120,7 @@ class TransferPostTest(CaseFolder):
     files = ("transfer.dat",)
 
     def edit(self, slot, field, value):
-        index = 2 + 5 * slot + ("slot", "input", "start_s", "out_s", "early_v").index(field)
+        index = 2 + RECORD * slot + SLOT_FIELDS.index(field)
         lines = self.lines("transfer.dat")
         self.assertTrue(lines[index].startswith(f"{field} = "), lines[index])
         lines[index] = f"{field} = {value}"
@@ -120,36 +132,42 @@ class TransferPostTest(CaseFolder):
         self.assertEqual(result.stdout, "")
         self.assertIn(message, result.stderr)
 
+    expected = {
+        "inl_lsb": 0.6, "inl_at_mv": 324.0, "ramp_us": 0.77, "prediction_error_pct": 10.0,
+        "prediction_signed_pct": 10.0, "slope_ramp_us": 0.75, "offset_ns": 20.0,
+        "edge_0mv_ns": 24.0, "edge_5mv_ns": 29.0, "delay_50mv_ns": 19.7578, "delay_500mv_ns": 18.0,
+        "delay_spread_lsb": 1.2, "gate_50mv_mv": 690.0, "conversions": 46,
+    }
+
+    def passes(self):
+        result = post("transfer", self.run_folder, self.project)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = figures_of(result)
+        self.assertEqual(set(figures), set(self.expected))
+        for name, value in self.expected.items():
+            self.assertAlmostEqual(figures[name], value, places=4, msg=name)
+
     def test_case_figures(self):
         # 20 ns + 1.5 us/V: 0.77 us at 500 mV against 0.70 us predicted, a time LSB of
         # 1.4648 ns, and 324 mV 0.6 LSB late. The warm-up (0.78 us) and the edge checks
-        # (24 and 29 ns) lie off the line.
-        result = post("transfer", self.run_folder, self.project)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        expected = {
-            "inl_lsb": 0.6, "inl_at_mv": 324.0, "ramp_us": 0.77, "prediction_error_pct": 10.0,
-            "prediction_signed_pct": 10.0, "slope_ramp_us": 0.75, "offset_ns": 20.0,
-            "edge_0mv_ns": 24.0, "edge_5mv_ns": 29.0, "conversions": 46,
-        }
-        figures = figures_of(result)
-        self.assertEqual(set(figures), set(expected))
-        for name, value in expected.items():
-            self.assertAlmostEqual(figures[name], value, places=4, msg=name)
+        # (24 and 29 ns) lie off the line. The comparator takes 18 ns after the crossing at
+        # 500 mV and 1.2 LSB (1.7578 ns) more at 50 mV, where GATE is at 690 mV.
+        self.passes()
 
     def test_garbled_line(self):
         lines = self.lines("transfer.dat")
-        lines[2 + 5 * 10 + 3] = "out_s = 1.2#3e-06"
+        lines[2 + RECORD * 10 + 3] = "out_s = 1.2#3e-06"
         self.write("transfer.dat", lines)
-        self.fails("line 56 (slot 10 at 59 mV)")
+        self.fails("line 76 (slot 10 at 59 mV)")
 
     def test_missing_field(self):
         lines = self.lines("transfer.dat")
-        del lines[2 + 5 * 10 + 3]
+        del lines[2 + RECORD * 10 + 3]
         self.write("transfer.dat", lines)
         self.fails("(slot 10 at 59 mV): 'early_v = 1.5000000000e-03' where 'out_s = number' belongs")
 
     def test_truncated_file(self):
-        self.write("transfer.dat", self.lines("transfer.dat")[:-2])
+        self.write("transfer.dat", self.lines("transfer.dat")[:-4])
         self.fails("ends inside a slot, after 'start_s' (slot 48 at 5 mV)")
 
     def test_missing_file(self):
@@ -177,7 +195,7 @@ class TransferPostTest(CaseFolder):
         self.fails("slot 30 at 298.857 mV has no OUT level before START")
 
     def test_missing_edge_check(self):
-        self.write("transfer.dat", self.lines("transfer.dat")[:-5])
+        self.write("transfer.dat", self.lines("transfer.dat")[:-RECORD])
         self.fails("ends before slot 48 at 5 mV, an edge check")
 
     def test_edge_check_without_out(self):
@@ -191,22 +209,98 @@ class TransferPostTest(CaseFolder):
 
     def test_slot_numbered_out_of_order(self):
         lines = self.lines("transfer.dat")
-        first, second = 2 + 5 * 6, 2 + 5 * 7
-        lines[first:second + 5] = lines[second:second + 5] + lines[first:second]
+        first, second = 2 + RECORD * 6, 2 + RECORD * 7
+        lines[first:second + RECORD] = lines[second:second + RECORD] + lines[first:second]
         self.write("transfer.dat", lines)
         self.fails("slot 6 at 56 mV is numbered 7")
 
     def test_non_monotonic_transfer(self):
         # 59 mV's time set 3 ns below 58 mV's
         lines = self.lines("transfer.dat")
-        start = float(lines[2 + 5 * 10 + 2].split()[-1])
-        earlier = float(lines[2 + 5 * 9 + 3].split()[-1]) - float(lines[2 + 5 * 9 + 2].split()[-1])
+        start = float(lines[2 + RECORD * 10 + 2].split()[-1])
+        earlier = float(lines[2 + RECORD * 9 + 3].split()[-1]) - float(lines[2 + RECORD * 9 + 2].split()[-1])
         self.edit(10, "out_s", f"{start + earlier - 3e-9:.10e}")
         self.fails("non-monotonic transfer")
 
     def test_missing_prediction(self):
         (self.project / "build" / "vtc" / "prediction.json").unlink()
         self.fails("cannot read the prediction")
+
+    def test_missing_crossing(self):
+        case = self.lines("transfer.dat")
+        for slot, level in ((1, "50"), (20, "173.143"), (46, "500")):
+            with self.subTest(slot=slot):
+                self.write("transfer.dat", case)
+                self.edit(slot, "cross_s", "-1.0000000000e+00")
+                self.fails(f"slot {slot} at {level} mV, a conversion, has no crossing of the voltage on Cs "
+                           "after START")
+
+    def test_crossing_before_start(self):
+        lines = self.lines("transfer.dat")
+        start = float(lines[2 + RECORD * 12 + 2].split()[-1])
+        self.edit(12, "cross_s", f"{start - 1e-9:.10e}")
+        self.fails("slot 12 at 72.5714 mV, a conversion, has no crossing")
+
+    def test_missing_gate(self):
+        self.edit(1, "gate_v", "-1.0000000000e+00")
+        self.fails("slot 1 at 50 mV has no GATE voltage at its crossing")
+
+    def test_missing_crossing_field(self):
+        lines = self.lines("transfer.dat")
+        del lines[2 + RECORD * 46 + 5]
+        self.write("transfer.dat", lines)
+        self.fails("(slot 46 at 500 mV): 'gate_v = 6.0000000000e-01' where 'cross_s = number' belongs")
+
+    def test_uncounted_slots_without_crossing(self):
+        # The case's 0 V check has none already; the warm-up and the 5 mV check may lack it too.
+        for slot in (0, 48):
+            self.edit(slot, "cross_s", "-1.0000000000e+00")
+            self.edit(slot, "gate_v", "-1.0000000000e+00")
+        self.passes()
+        _, slots = read_slots(self.run_folder / "transfer.dat")
+        for slot in (0, 47, 48):
+            self.assertIsNone(slots[slot].cross)
+            self.assertIsNone(slots[slot].delay)
+        self.assertAlmostEqual(slots[1].delay, 19.7578125e-9, delta=1e-17)
+
+
+# COMPARATOR DELAY SPREAD
+
+class DelaySpreadTest(unittest.TestCase):
+    def test_equal(self):
+        self.assertEqual(delay_spread(20e-9, 20e-9, TIME_LSB), 0.0)
+
+    def test_both_orders(self):
+        slower_low = delay_spread(20e-9 + 2 * TIME_LSB, 20e-9, TIME_LSB)
+        slower_high = delay_spread(20e-9, 20e-9 + 2 * TIME_LSB, TIME_LSB)
+        self.assertAlmostEqual(slower_low, 2.0, places=9)
+        self.assertAlmostEqual(slower_high, -2.0, places=9)
+
+    def test_just_past_the_row(self):
+        for extra, above in ((0.2501, True), (0.2499, False)):
+            with self.subTest(extra=extra):
+                late = 20e-9 + extra * TIME_LSB
+                for low, high, sign in ((late, 20e-9, 1), (20e-9, late, -1)):
+                    spread = sign * delay_spread(low, high, TIME_LSB)
+                    if above:
+                        self.assertGreater(spread, 0.25)
+                    else:
+                        self.assertLess(spread, 0.25)
+                    self.assertAlmostEqual(spread, extra, places=9)
+
+    def test_missing_delay(self):
+        for low, high in ((None, 20e-9), (20e-9, None), (math.nan, 20e-9), (20e-9, math.inf), ("20e-9", 20e-9)):
+            with self.subTest(low=low, high=high):
+                with self.assertRaisesRegex(MeasureError, "not a finite number"):
+                    delay_spread(low, high, TIME_LSB)
+
+    def test_lsb_not_positive(self):
+        for lsb in (0.0, -TIME_LSB):
+            with self.subTest(lsb=lsb):
+                with self.assertRaisesRegex(MeasureError, "must be positive"):
+                    delay_spread(21e-9, 20e-9, lsb)
+        with self.assertRaisesRegex(MeasureError, "not a finite number"):
+            delay_spread(21e-9, 20e-9, None)
 
 
 # INL OF THE TRANSFER
@@ -414,6 +508,11 @@ class StandInTransferTest(unittest.TestCase):
             self.assertAlmostEqual(slot.start, begin + 350.5e-9, delta=0.02e-9, msg=slot.name)
             self.assertLess(abs(slot.early), 1e-3, slot.name)
 
+        # At 0 V the capacitor starts at zero and never crosses it.
+        self.assertIsNone(slots[47].cross)
+        for slot in slots[:47] + slots[48:]:
+            self.assertAlmostEqual(slot.delay, STANDIN_VALUES["delay"], delta=0.1e-9, msg=slot.name)
+
     def test_ramp_against_hand(self):
         # C x 0.5 V / I + delay = 1 pF x 0.5 V / 0.7 uA + 20 ns = 734.29 ns. A factor of 2 or
         # the START fall (50 ns later, -6.8%) in place of its rise lies far outside 1%.
@@ -436,6 +535,15 @@ class StandInTransferTest(unittest.TestCase):
         self.assertAlmostEqual(figures["edge_5mv_ns"], 27.14, delta=1.0)
         self.assertGreater(figures["edge_0mv_ns"], 20.0)
         self.assertLess(figures["edge_0mv_ns"], 22.0)
+
+    def test_comparator_delay(self):
+        # The stand-in's delay is the same at every level. GATE follows the voltage on Cs,
+        # so a read at START (650 mV at 50 mV) or at OUT (586 mV) lies far off 600 mV.
+        figures = self.figures("line")
+        self.assertAlmostEqual(figures["delay_50mv_ns"], 20.0, delta=0.1)
+        self.assertAlmostEqual(figures["delay_500mv_ns"], 20.0, delta=0.1)
+        self.assertLess(abs(figures["delay_spread_lsb"]), 0.05)
+        self.assertAlmostEqual(figures["gate_50mv_mv"], 600.0, delta=1.0)
 
     def test_bowed_current(self):
         # I (1 + 0.1/V x Vc) gives t = C / (0.1 I) ln(1 + 0.1 Vin) + delay, 2.523 LSB from

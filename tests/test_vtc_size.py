@@ -25,6 +25,10 @@ class FakeTables:
     def nmos_vgs(self, corner, current, w, l):
         return 0.2 + 0.03 * math.log10(current / w * 1e6)
 
+    def nmos_gm(self, corner, current, w, l):
+        # the slope of nmos_vgs, 0.03 V a decade
+        return current * math.log(10) / 0.03
+
     def ron(self, kind, corner, w, l, vg, vs):
         return 1e4 / w
 
@@ -57,6 +61,24 @@ def kt_over_c_replica(factor=1.2):
         scale = {"hot": 0.9, "ss_0": 1.1}.get(corner.name, 1.0)
         return {"rms": math.sqrt(factor * BOLTZMANN * (corner.temp + 273.15) / (decoupling.capacitance * scale))}
     return run
+
+
+def boost_corner(vota=0.2, decoupling=1.25e-12, current=1e-6, vdd=1.2):
+    return {"vdd_v": vdd, "current_a": current, "cs_f": 1e-12, "decoupling_f": decoupling, "vota_v": vota}
+
+
+class GmTables(FakeTables):
+    """gm = I / 40 mV, so that tau1 / t50 = C_dec x 40 mV / (50 mV x Cs)."""
+
+    def __init__(self, corners=("ss_0", "hot")):
+        super().__init__({name: 1.0 for name in corners}, {name: 1.0 for name in corners})
+
+    def nmos_gm(self, corner, current, w, l):
+        return current / 0.04
+
+
+FINGER = size.Nmos(w=4.1, l=2.0)
+UNIT = 0.5247e6
 
 
 def hand_cs(sigma, temp_c, vin, vcur, ratio):
@@ -185,3 +207,57 @@ class GateLineTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BoostTest(unittest.TestCase):
+    # tau1 / t50 = 1.0 at C_dec = 1.25 Cs, so three time constants need 1 + m = 3.0.
+    def test_finger_count_against_hand_value(self):
+        devices, figures = size.size_boost(GmTables(), {"hot": boost_corner()}, FINGER, UNIT)
+        self.assertEqual(devices.count, 2)
+        self.assertAlmostEqual(figures["hot"]["replica_tau_alone_s"], 50e-9, delta=1e-12)
+        self.assertAlmostEqual(figures["hot"]["first_crossing_s"], 50e-9, delta=1e-12)
+        past, _ = size.size_boost(GmTables(), {"hot": boost_corner(decoupling=1.2501e-12)}, FINGER, UNIT)
+        self.assertEqual(past.count, 3)
+
+    def test_slowest_corner_sets_the_count_in_either_order(self):
+        slow, fast = boost_corner(decoupling=2.5e-12), boost_corner()
+        for corners in ({"ss_0": slow, "hot": fast}, {"hot": fast, "ss_0": slow}):
+            devices, _ = size.size_boost(GmTables(), corners, FINGER, UNIT)
+            self.assertEqual(devices.count, 5)
+
+    def test_chain_carries_the_fingers_current(self):
+        # (VDD / 3) / unit is the ramp current; the chain must carry count times that
+        # from VDD - Vota, so with whole sections its multiple lands near the count.
+        devices, figures = size.size_boost(GmTables(), {"hot": boost_corner()}, FINGER, UNIT)
+        total = devices.section.resistance() * devices.sections + devices.tap.resistance()
+        self.assertAlmostEqual(total, UNIT * 3 * (1.2 - 0.2) / (devices.count * 1.2), delta=0.02 * total)
+        self.assertAlmostEqual(figures["hot"]["boost_multiple"], devices.count, delta=0.05 * devices.count)
+        self.assertAlmostEqual(figures["hot"]["boost_chain_a"], figures["hot"]["boost_multiple"] * 1e-6,
+                               delta=1e-12)
+
+    def test_step_is_the_first_input_where_greatest_in_either_order(self):
+        high, low = boost_corner(vota=0.15), boost_corner(vota=0.28)
+        for corners in ({"hot": high, "ss_0": low}, {"ss_0": low, "hot": high}):
+            with self.subTest(order=tuple(corners)):
+                _, figures = size.size_boost(GmTables(), corners, FINGER, UNIT)
+                self.assertAlmostEqual(figures["hot"]["precharge_step_v"], 0.05, delta=0.0005)
+                self.assertAlmostEqual(figures["ss_0"]["precharge_step_v"], 0.05 * (1.2 - 0.28) / (1.2 - 0.15),
+                                       delta=0.0005)
+
+    def test_step_below_the_floor_fails(self):
+        # 50 mV x (1.2 - 0.6) / (1.2 - 0.05) = 26 mV at ss_0, under the 30 mV floor
+        corners = {"hot": boost_corner(vota=0.05), "ss_0": boost_corner(vota=0.6)}
+        with self.assertRaisesRegex(size.SizingError, "less than 30 mV"):
+            size.size_boost(GmTables(), corners, FINGER, UNIT)
+        # 50 mV x (1.2 - 0.5) / (1.2 - 0.05) = 30.4 mV
+        corners = {"hot": boost_corner(vota=0.05), "ss_0": boost_corner(vota=0.5)}
+        size.size_boost(GmTables(), corners, FINGER, UNIT)
+
+    def test_bad_input(self):
+        cases = ({}, {"hot": None}, {"hot": {**boost_corner(), "vota_v": -0.1}},
+                 {"hot": {**boost_corner(), "cs_f": math.nan}}, {"hot": {**boost_corner(), "current_a": True}},
+                 {"hot": {key: value for key, value in boost_corner().items() if key != "vdd_v"}},
+                 {"nokit_0": boost_corner()}, {"hot": boost_corner(vota=1.16)})
+        for corners in cases:
+            with self.subTest(corners=corners), self.assertRaises(size.SizingError):
+                size.size_boost(GmTables(), corners, FINGER, UNIT)

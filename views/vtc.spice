@@ -28,7 +28,27 @@ XMRN DRAIN SW_RAMP TOP VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 XMRP DRAIN SW_RAMPB TOP VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMCN CMP_P SW_RAMP DRAIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMCP CMP_P SW_RAMPB DRAIN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMHOLD CMP_P SW_HOLDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMRB1 CMP_N CMP_N VSS VSS sg13_lv_nmos w=4.1u l=2u ng=1 m=1
+XMRB2 CMP_N CMP_N VSS VSS sg13_lv_nmos w=4.1u l=2u ng=1 m=1
+XMRB3 CMP_N CMP_N VSS VSS sg13_lv_nmos w=4.1u l=2u ng=1 m=1
+XMCHAIN CHAIN ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XRCH1 CHAIN CHAIN_1 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH2 CHAIN_1 CHAIN_2 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH3 CHAIN_2 CHAIN_3 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH4 CHAIN_3 CHAIN_4 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH5 CHAIN_4 CHAIN_5 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH6 CHAIN_5 CHAIN_6 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH7 CHAIN_6 CHAIN_7 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH8 CHAIN_7 CHAIN_8 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH9 CHAIN_8 CHAIN_9 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH10 CHAIN_9 CHAIN_10 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH11 CHAIN_10 CHAIN_11 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH12 CHAIN_11 CHAIN_12 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH13 CHAIN_12 CHAIN_13 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH14 CHAIN_13 CHAIN_14 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRCH15 CHAIN_14 PRE VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
+XRTAP PRE CMP_N VSS rppd w=0.5u l=9.495u b=3 ps=0.18u m=1
+XMPRE CMP_P SW_PRE PRE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XREF_MND1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
 XREF_MNA1 REF_N1 SREF REF_TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
 XREF_MNB1 REF_N2 REF_TAP REF_TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
@@ -89,10 +109,10 @@ XCMP_MENP CMP_ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XCMP_MOFFB CMP_BIAS EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XCMP_MOFFS CMP_SECOND EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XCMP_MOFFF CMP_FIRST CMP_ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XLOGIC_MNENB LOGIC_ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XLOGIC_MPENB LOGIC_ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XLOGIC_MNCLRB_0 LOGIC_CLRB LOGIC_ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XLOGIC_MPCLRB_0 LOGIC_STACK_CLRB_0 LOGIC_ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XLOGIC_MNENB ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XLOGIC_MPENB ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XLOGIC_MNCLRB_0 LOGIC_CLRB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XLOGIC_MPCLRB_0 LOGIC_STACK_CLRB_0 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XLOGIC_MNCLRB_1 LOGIC_CLRB SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XLOGIC_MPCLRB_1 LOGIC_CLRB SMP LOGIC_STACK_CLRB_0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XLOGIC_MNCLR LOGIC_CLR LOGIC_CLRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -165,10 +185,12 @@ XLOGIC_MNDIO_0 SW_DIO LOGIC_RAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XLOGIC_MPDIO_0 LOGIC_STACK_DIO_0 LOGIC_RAMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XLOGIC_MNDIO_1 SW_DIO LOGIC_RAMPX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XLOGIC_MPDIO_1 SW_DIO LOGIC_RAMPX LOGIC_STACK_DIO_0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XLOGIC_MNHOLDB SW_HOLDB SW_DIO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XLOGIC_MPHOLDB SW_HOLDB SW_DIO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XLOGIC_MNHOLD LOGIC_HOLD SW_HOLDB VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=1
-XLOGIC_MPHOLD LOGIC_HOLD SW_HOLDB VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1
+XLOGIC_MNHOLDB LOGIC_HOLDB SW_DIO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XLOGIC_MPHOLDB LOGIC_HOLDB SW_DIO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XLOGIC_MNPRE SW_PRE LOGIC_HOLDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XLOGIC_MPPRE SW_PRE LOGIC_HOLDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XLOGIC_MNHOLD LOGIC_HOLD LOGIC_HOLDB VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=1
+XLOGIC_MPHOLD LOGIC_HOLD LOGIC_HOLDB VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1
 XLOGIC_MNRSW_0 SW_RAMP LOGIC_RAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XLOGIC_MPRSW_0 LOGIC_STACK_RSW_0 LOGIC_RAMPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XLOGIC_MNRSW_1 SW_RAMP LOGIC_HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

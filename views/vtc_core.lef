@@ -13,7 +13,7 @@ MACRO vtc_core
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 43.840 57.445 74.380 57.745 ;
+        RECT 43.840 57.445 87.230 57.745 ;
     END
   END VDD
   PIN VSS
@@ -21,12 +21,10 @@ MACRO vtc_core
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 45.565 53.965 46.405 67.205 ;
-        RECT 45.595 67.425 66.595 68.045 ;
-        RECT 45.565 67.205 66.625 67.425 ;
-        RECT 65.785 53.965 66.625 67.205 ;
-        RECT 45.565 53.745 66.625 53.965 ;
-        RECT 45.595 53.125 66.595 53.745 ;
+        RECT 45.565 53.365 46.405 67.205 ;
+        RECT 45.560 67.205 79.480 68.045 ;
+        RECT 78.635 53.365 79.475 67.205 ;
+        RECT 45.560 52.525 79.480 53.365 ;
     END
   END VSS
   PIN VIN
@@ -34,7 +32,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 60.125 58.045 60.725 58.345 ;
+        RECT 71.165 58.045 71.765 58.345 ;
     END
   END VIN
   PIN SW_SMP
@@ -42,7 +40,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 60.380 65.225 60.980 65.525 ;
+        RECT 71.420 65.225 72.020 65.525 ;
     END
   END SW_SMP
   PIN SW_BOT
@@ -50,7 +48,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 58.570 65.225 59.170 65.525 ;
+        RECT 69.610 65.225 70.210 65.525 ;
     END
   END SW_BOT
   PIN SW_LS
@@ -58,7 +56,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.760 65.225 57.360 65.525 ;
+        RECT 67.800 65.225 68.400 65.525 ;
     END
   END SW_LS
   PIN SW_DIO
@@ -66,7 +64,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 54.950 65.225 55.550 65.525 ;
+        RECT 65.990 65.225 66.590 65.525 ;
     END
   END SW_DIO
   PIN SW_RAMP
@@ -74,7 +72,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 62.190 65.225 62.790 65.525 ;
+        RECT 73.230 65.225 73.830 65.525 ;
     END
   END SW_RAMP
   PIN SW_RAMPB
@@ -82,7 +80,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 68.810 65.225 69.410 65.525 ;
+        RECT 81.660 65.225 82.260 65.525 ;
     END
   END SW_RAMPB
   PIN SW_CIN
@@ -90,7 +88,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 64.000 65.225 64.600 65.525 ;
+        RECT 75.040 65.225 75.640 65.525 ;
     END
   END SW_CIN
   PIN SW_CINB
@@ -98,17 +96,25 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 70.620 65.225 71.220 65.525 ;
+        RECT 83.470 65.225 84.070 65.525 ;
     END
   END SW_CINB
-  PIN SW_HOLDB
+  PIN SW_PRE
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 72.430 65.225 73.030 65.525 ;
+        RECT 76.850 65.225 77.450 65.525 ;
     END
-  END SW_HOLDB
+  END SW_PRE
+  PIN ENB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 85.280 65.225 85.880 65.525 ;
+    END
+  END ENB
   PIN PB
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -130,7 +136,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 64.410 58.045 73.130 58.345 ;
+        RECT 75.450 58.045 84.170 58.345 ;
     END
   END CMP_P
   PIN CMP_N
@@ -146,7 +152,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 52.090 56.245 69.000 56.545 ;
+        RECT 52.090 56.245 81.850 56.545 ;
     END
   END TOP
   PIN BOT
@@ -154,7 +160,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.660 55.045 65.880 55.345 ;
+        RECT 65.590 55.045 70.310 55.345 ;
     END
   END BOT
   PIN GATE
@@ -162,7 +168,7 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 42.840 58.045 57.460 58.345 ;
+        RECT 42.840 58.045 68.500 58.345 ;
     END
   END GATE
   PIN DRAIN
@@ -170,54 +176,85 @@ MACRO vtc_core
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 53.550 55.645 70.810 55.945 ;
+        RECT 64.590 55.645 83.660 55.945 ;
     END
   END DRAIN
+  PIN PRE
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 76.750 55.045 78.830 55.345 ;
+    END
+  END PRE
   OBS
     LAYER Metal1 ;
-      RECT 54.865 58.300 55.125 60.245 ;
-      RECT 54.850 58.090 55.140 58.300 ;
-      RECT 55.375 55.900 55.635 60.245 ;
-      RECT 55.360 55.690 55.650 55.900 ;
-      RECT 56.675 55.300 56.935 60.245 ;
-      RECT 56.660 55.090 56.950 55.300 ;
-      RECT 57.185 58.300 57.445 60.245 ;
-      RECT 57.170 58.090 57.460 58.300 ;
-      RECT 58.485 57.100 58.745 60.245 ;
-      RECT 58.470 56.890 58.760 57.100 ;
-      RECT 58.995 55.300 59.255 60.245 ;
-      RECT 58.980 55.090 59.270 55.300 ;
-      RECT 60.295 58.300 60.555 60.245 ;
-      RECT 60.280 58.090 60.570 58.300 ;
-      RECT 60.805 56.500 61.065 60.245 ;
-      RECT 60.790 56.290 61.080 56.500 ;
-      RECT 63.915 55.900 64.175 60.245 ;
-      RECT 63.900 55.690 64.190 55.900 ;
-      RECT 64.425 58.300 64.685 60.245 ;
-      RECT 64.410 58.090 64.700 58.300 ;
-      RECT 70.535 55.900 70.795 60.245 ;
-      RECT 70.520 55.690 70.810 55.900 ;
-      RECT 71.045 58.300 71.305 60.245 ;
-      RECT 71.030 58.090 71.320 58.300 ;
-      RECT 72.345 57.700 72.605 60.245 ;
-      RECT 72.330 57.490 72.620 57.700 ;
-      RECT 72.855 58.300 73.115 60.245 ;
-      RECT 72.840 58.090 73.130 58.300 ;
-      RECT 62.155 60.245 62.315 60.745 ;
-      RECT 62.105 56.500 62.365 60.245 ;
-      RECT 62.090 56.290 62.380 56.500 ;
-      RECT 62.665 60.245 62.825 60.745 ;
-      RECT 62.615 55.900 62.875 60.245 ;
-      RECT 62.600 55.690 62.890 55.900 ;
-      RECT 68.775 60.245 68.935 60.745 ;
-      RECT 68.725 56.500 68.985 60.245 ;
-      RECT 68.710 56.290 69.000 56.500 ;
-      RECT 69.285 60.245 69.445 60.745 ;
-      RECT 69.235 55.900 69.495 60.245 ;
-      RECT 69.220 55.690 69.510 55.900 ;
-      RECT 73.815 59.995 74.655 63.995 ;
-      RECT 74.105 57.700 74.365 59.995 ;
-      RECT 74.090 57.490 74.380 57.700 ;
+      RECT 45.505 16.675 45.965 16.975 ;
+      RECT 47.545 16.675 49.355 16.995 ;
+      RECT 50.935 16.675 52.745 16.995 ;
+      RECT 54.325 16.675 56.135 16.995 ;
+      RECT 57.715 16.675 59.525 16.995 ;
+      RECT 61.105 16.675 62.915 16.995 ;
+      RECT 64.495 16.675 66.305 16.995 ;
+      RECT 67.885 16.675 69.695 16.995 ;
+      RECT 71.275 16.675 73.085 16.995 ;
+      RECT 74.665 16.675 76.475 16.995 ;
+      RECT 78.055 16.675 79.865 16.995 ;
+      RECT 81.445 16.675 83.255 16.995 ;
+      RECT 84.835 16.675 86.645 16.995 ;
+      RECT 88.225 16.675 90.035 16.995 ;
+      RECT 91.615 16.675 93.425 16.995 ;
+      RECT 95.005 16.675 96.815 16.995 ;
+      RECT 98.395 16.695 98.855 16.995 ;
+      RECT 65.905 58.300 66.165 60.245 ;
+      RECT 65.890 58.090 66.180 58.300 ;
+      RECT 66.415 55.900 66.675 60.245 ;
+      RECT 66.400 55.690 66.690 55.900 ;
+      RECT 67.715 55.300 67.975 60.245 ;
+      RECT 67.700 55.090 67.990 55.300 ;
+      RECT 68.225 58.300 68.485 60.245 ;
+      RECT 68.210 58.090 68.500 58.300 ;
+      RECT 69.525 57.100 69.785 60.245 ;
+      RECT 69.510 56.890 69.800 57.100 ;
+      RECT 70.035 55.300 70.295 60.245 ;
+      RECT 70.020 55.090 70.310 55.300 ;
+      RECT 71.335 58.300 71.595 60.245 ;
+      RECT 71.320 58.090 71.610 58.300 ;
+      RECT 71.845 56.500 72.105 60.245 ;
+      RECT 71.830 56.290 72.120 56.500 ;
+      RECT 74.955 55.900 75.215 60.245 ;
+      RECT 74.940 55.690 75.230 55.900 ;
+      RECT 75.465 58.300 75.725 60.245 ;
+      RECT 75.450 58.090 75.740 58.300 ;
+      RECT 76.765 55.300 77.025 60.245 ;
+      RECT 76.750 55.090 77.040 55.300 ;
+      RECT 77.275 58.300 77.535 60.245 ;
+      RECT 77.260 58.090 77.550 58.300 ;
+      RECT 83.385 55.900 83.645 60.245 ;
+      RECT 83.370 55.690 83.660 55.900 ;
+      RECT 83.895 58.300 84.155 60.245 ;
+      RECT 83.880 58.090 84.170 58.300 ;
+      RECT 73.195 60.245 73.355 60.745 ;
+      RECT 73.145 56.500 73.405 60.245 ;
+      RECT 73.130 56.290 73.420 56.500 ;
+      RECT 73.705 60.245 73.865 60.745 ;
+      RECT 73.655 55.900 73.915 60.245 ;
+      RECT 73.640 55.690 73.930 55.900 ;
+      RECT 81.625 60.245 81.785 60.745 ;
+      RECT 81.575 56.500 81.835 60.245 ;
+      RECT 81.560 56.290 81.850 56.500 ;
+      RECT 82.135 60.245 82.295 60.745 ;
+      RECT 82.085 55.900 82.345 60.245 ;
+      RECT 82.070 55.690 82.360 55.900 ;
+      RECT 85.245 60.245 85.405 60.945 ;
+      RECT 85.195 57.700 85.455 60.245 ;
+      RECT 85.180 57.490 85.470 57.700 ;
+      RECT 85.755 60.245 85.915 60.945 ;
+      RECT 85.705 54.700 85.965 60.245 ;
+      RECT 85.690 54.490 85.980 54.700 ;
+      RECT 86.665 59.995 87.505 63.995 ;
+      RECT 86.955 57.700 87.215 59.995 ;
+      RECT 86.940 57.490 87.230 57.700 ;
       RECT 47.555 60.245 47.715 64.045 ;
       RECT 47.505 57.100 47.765 60.245 ;
       RECT 47.490 56.890 47.780 57.100 ;
@@ -228,30 +265,56 @@ MACRO vtc_core
       RECT 51.185 57.100 51.445 60.245 ;
       RECT 51.170 56.890 51.460 57.100 ;
       RECT 53.615 60.245 53.775 64.045 ;
-      RECT 53.565 55.900 53.825 60.245 ;
-      RECT 53.550 55.690 53.840 55.900 ;
+      RECT 53.565 58.900 53.825 60.245 ;
+      RECT 53.550 58.690 53.840 58.900 ;
+      RECT 54.915 60.245 55.075 64.045 ;
+      RECT 54.865 57.100 55.125 60.245 ;
+      RECT 54.850 56.890 55.140 57.100 ;
+      RECT 57.295 60.245 57.455 64.045 ;
+      RECT 57.245 58.900 57.505 60.245 ;
+      RECT 57.230 58.690 57.520 58.900 ;
+      RECT 58.595 60.245 58.755 64.045 ;
+      RECT 58.545 57.100 58.805 60.245 ;
+      RECT 58.530 56.890 58.820 57.100 ;
+      RECT 60.975 60.245 61.135 64.045 ;
+      RECT 60.925 58.900 61.185 60.245 ;
+      RECT 60.910 58.690 61.200 58.900 ;
+      RECT 62.275 60.245 62.435 64.045 ;
+      RECT 62.225 57.100 62.485 60.245 ;
+      RECT 62.210 56.890 62.500 57.100 ;
+      RECT 64.655 60.245 64.815 64.045 ;
+      RECT 64.605 55.900 64.865 60.245 ;
+      RECT 64.590 55.690 64.880 55.900 ;
       RECT 48.680 65.270 48.970 65.480 ;
       RECT 48.695 64.295 48.955 65.270 ;
-      RECT 55.105 65.270 55.395 65.480 ;
-      RECT 55.120 60.495 55.380 65.270 ;
-      RECT 56.915 65.270 57.205 65.480 ;
-      RECT 56.930 60.495 57.190 65.270 ;
-      RECT 58.725 65.270 59.015 65.480 ;
-      RECT 58.740 60.495 59.000 65.270 ;
-      RECT 60.535 65.270 60.825 65.480 ;
-      RECT 60.550 60.495 60.810 65.270 ;
-      RECT 62.345 65.270 62.635 65.480 ;
-      RECT 62.360 60.995 62.620 65.270 ;
-      RECT 64.155 65.270 64.445 65.480 ;
-      RECT 64.170 60.495 64.430 65.270 ;
-      RECT 68.965 65.270 69.255 65.480 ;
-      RECT 68.980 60.995 69.240 65.270 ;
-      RECT 70.775 65.270 71.065 65.480 ;
-      RECT 70.790 60.495 71.050 65.270 ;
-      RECT 72.585 65.270 72.875 65.480 ;
-      RECT 72.600 60.495 72.860 65.270 ;
-      RECT 52.360 65.870 52.650 66.080 ;
-      RECT 52.375 64.295 52.635 65.870 ;
+      RECT 52.360 65.270 52.650 65.480 ;
+      RECT 52.375 64.295 52.635 65.270 ;
+      RECT 56.040 65.270 56.330 65.480 ;
+      RECT 56.055 64.295 56.315 65.270 ;
+      RECT 59.720 65.270 60.010 65.480 ;
+      RECT 59.735 64.295 59.995 65.270 ;
+      RECT 66.145 65.270 66.435 65.480 ;
+      RECT 66.160 60.495 66.420 65.270 ;
+      RECT 67.955 65.270 68.245 65.480 ;
+      RECT 67.970 60.495 68.230 65.270 ;
+      RECT 69.765 65.270 70.055 65.480 ;
+      RECT 69.780 60.495 70.040 65.270 ;
+      RECT 71.575 65.270 71.865 65.480 ;
+      RECT 71.590 60.495 71.850 65.270 ;
+      RECT 73.385 65.270 73.675 65.480 ;
+      RECT 73.400 60.995 73.660 65.270 ;
+      RECT 75.195 65.270 75.485 65.480 ;
+      RECT 75.210 60.495 75.470 65.270 ;
+      RECT 77.005 65.270 77.295 65.480 ;
+      RECT 77.020 60.495 77.280 65.270 ;
+      RECT 81.815 65.270 82.105 65.480 ;
+      RECT 81.830 60.995 82.090 65.270 ;
+      RECT 83.625 65.270 83.915 65.480 ;
+      RECT 83.640 60.495 83.900 65.270 ;
+      RECT 85.435 65.270 85.725 65.480 ;
+      RECT 85.450 61.195 85.710 65.270 ;
+      RECT 63.400 65.870 63.690 66.080 ;
+      RECT 63.415 64.295 63.675 65.870 ;
       RECT 5.325 67.555 5.785 67.855 ;
       RECT 6.675 67.555 7.135 67.855 ;
       RECT 10.065 67.555 10.525 67.855 ;
@@ -323,9 +386,17 @@ MACRO vtc_core
       RECT 38.420 1.160 39.260 86.005 ;
       RECT 0.280 0.320 39.300 1.160 ;
     LAYER Metal2 ;
+      RECT 45.585 16.595 45.885 17.095 ;
+      RECT 95.085 16.595 95.385 17.095 ;
+      RECT 96.435 16.595 96.735 17.095 ;
+      RECT 98.475 16.595 98.775 17.095 ;
+      RECT 45.590 17.445 77.630 17.745 ;
+      RECT 78.540 17.445 96.730 17.745 ;
+      RECT 79.740 18.045 98.770 18.345 ;
+      RECT 77.340 54.445 85.980 54.745 ;
       RECT 45.840 56.845 97.830 57.145 ;
-      RECT 41.840 65.225 48.970 65.525 ;
-      RECT 42.840 65.825 52.650 66.125 ;
+      RECT 41.840 65.225 60.010 65.525 ;
+      RECT 42.840 65.825 63.690 66.125 ;
       RECT 5.405 67.475 5.705 67.975 ;
       RECT 6.755 67.475 7.055 67.975 ;
       RECT 8.795 67.475 9.095 67.975 ;
@@ -355,18 +426,33 @@ MACRO vtc_core
       RECT 13.015 83.825 42.130 84.125 ;
       RECT 18.895 84.425 43.130 84.725 ;
     LAYER Metal3 ;
+      RECT 45.590 17.495 45.880 17.695 ;
+      RECT 45.605 16.945 45.865 17.495 ;
+      RECT 45.590 16.745 45.880 16.945 ;
+      RECT 95.090 17.495 95.380 17.695 ;
+      RECT 95.105 16.945 95.365 17.495 ;
+      RECT 95.090 16.745 95.380 16.945 ;
+      RECT 96.440 17.495 96.730 17.695 ;
+      RECT 96.455 16.945 96.715 17.495 ;
+      RECT 96.440 16.745 96.730 16.945 ;
+      RECT 98.480 18.095 98.770 18.295 ;
+      RECT 98.495 16.945 98.755 18.095 ;
+      RECT 98.480 16.745 98.770 16.945 ;
+      RECT 77.335 17.495 77.635 54.695 ;
       RECT 65.590 55.195 65.880 55.295 ;
-      RECT 65.585 51.545 65.885 55.195 ;
-      RECT 65.590 51.445 65.880 51.545 ;
+      RECT 65.585 50.945 65.885 55.195 ;
+      RECT 65.590 50.845 65.880 50.945 ;
+      RECT 78.535 17.495 78.835 55.295 ;
       RECT 52.090 56.395 52.380 56.495 ;
-      RECT 52.085 51.545 52.385 56.395 ;
-      RECT 52.090 51.445 52.380 51.545 ;
+      RECT 52.085 50.945 52.385 56.395 ;
+      RECT 52.090 50.845 52.380 50.945 ;
       RECT 97.540 56.995 97.830 57.095 ;
-      RECT 97.535 51.545 97.835 56.995 ;
-      RECT 97.540 51.445 97.830 51.545 ;
+      RECT 97.535 50.945 97.835 56.995 ;
+      RECT 97.540 50.845 97.830 50.945 ;
+      RECT 79.735 18.095 80.035 58.895 ;
       RECT 82.740 58.795 83.030 58.895 ;
-      RECT 82.735 51.545 83.035 58.795 ;
-      RECT 82.740 51.445 83.030 51.545 ;
+      RECT 82.735 50.945 83.035 58.795 ;
+      RECT 82.740 50.845 83.030 50.945 ;
       RECT 15.580 68.475 15.870 68.675 ;
       RECT 15.595 67.825 15.855 68.475 ;
       RECT 15.580 67.625 15.870 67.825 ;
@@ -425,22 +511,22 @@ MACRO vtc_core
       RECT 41.835 58.695 42.135 84.075 ;
       RECT 42.835 58.095 43.135 84.675 ;
     LAYER Metal4 ;
-      RECT 52.035 51.345 52.435 51.745 ;
-      RECT 65.535 51.345 65.935 51.745 ;
-      RECT 82.685 51.345 83.085 51.745 ;
-      RECT 97.485 51.345 97.885 51.745 ;
+      RECT 52.035 50.745 52.435 51.145 ;
+      RECT 65.535 50.745 65.935 51.145 ;
+      RECT 82.685 50.745 83.085 51.145 ;
+      RECT 97.485 50.745 97.885 51.145 ;
     LAYER Metal5 ;
-      RECT 65.435 50.145 66.035 51.745 ;
-      RECT 44.885 21.945 73.085 50.145 ;
-      RECT 97.385 50.145 97.985 51.745 ;
-      RECT 74.885 19.345 105.685 50.145 ;
-      RECT 51.925 51.235 52.545 51.855 ;
-      RECT 82.575 51.235 83.195 51.855 ;
+      RECT 65.435 49.545 66.035 51.145 ;
+      RECT 44.885 21.345 73.085 49.545 ;
+      RECT 97.385 49.545 97.985 51.145 ;
+      RECT 74.885 18.745 105.685 49.545 ;
+      RECT 51.925 50.635 52.545 51.255 ;
+      RECT 82.575 50.635 83.195 51.255 ;
     LAYER TopMetal1 ;
-      RECT 45.755 22.815 72.215 49.275 ;
-      RECT 51.415 49.275 53.055 52.365 ;
-      RECT 75.795 20.255 104.775 49.235 ;
-      RECT 82.065 49.235 83.705 52.365 ;
+      RECT 45.755 22.215 72.215 48.675 ;
+      RECT 51.415 48.675 53.055 51.765 ;
+      RECT 75.795 19.655 104.775 48.635 ;
+      RECT 82.065 48.635 83.705 51.765 ;
   END
 END vtc_core
 

@@ -1,5 +1,5 @@
 * vtc_logic, written by pulden (python3 -m pulden build); edit the generator, not this file
-.subckt vtc_logic VDD VSS EN SMP START CROSSED SW_SMP SW_BOT SW_LS SW_DIO SW_RAMP SW_RAMPB SW_HOLDB OUT
+.subckt vtc_logic VDD VSS EN SMP START CROSSED SW_SMP SW_BOT SW_LS SW_DIO SW_RAMP SW_RAMPB SW_PRE ENB OUT
 XMNENB ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPENB ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMNCLRB_0 CLRB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -76,10 +76,12 @@ XMNDIO_0 SW_DIO RAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPDIO_0 STACK_DIO_0 RAMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMNDIO_1 SW_DIO RAMPX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPDIO_1 SW_DIO RAMPX STACK_DIO_0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMNHOLDB SW_HOLDB SW_DIO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMPHOLDB SW_HOLDB SW_DIO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMNHOLD HOLD SW_HOLDB VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=1
-XMPHOLD HOLD SW_HOLDB VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1
+XMNHOLDB HOLDB SW_DIO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMPHOLDB HOLDB SW_DIO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMNPRE SW_PRE HOLDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMPPRE SW_PRE HOLDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMNHOLD HOLD HOLDB VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=1
+XMPHOLD HOLD HOLDB VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1
 XMNRSW_0 SW_RAMP RAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPRSW_0 STACK_RSW_0 RAMPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMNRSW_1 SW_RAMP HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

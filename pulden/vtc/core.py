@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
 from pulden.circuit import Cell, Instance
-from pulden.devices import CapCmim, Nmos, Pmos
-from pulden.layout.channel import Pin, route
+from pulden.devices import CapCmim, Nmos, Pmos, Rppd
+from pulden.layout.channel import Pin, depth, route
 from pulden.layout.guard_ring import RING_WIDTH, ptap_ring
 from pulden.layout.mos import GATE_PAD_LOW, gate_contact_above, mos_pins
 from pulden.layout.placement import Placement, snap
@@ -10,10 +10,22 @@ from pulden.vtc import isrc
 
 PORTS = (
     "VDD", "VSS", "VIN",
-    "SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_CIN", "SW_CINB", "SW_HOLDB",
+    "SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_CIN", "SW_CINB", "SW_PRE", "ENB",
     "PB", "SREF", "CMP_P", "CMP_N",
-    "TOP", "BOT", "GATE", "DRAIN",
+    "TOP", "BOT", "GATE", "DRAIN", "PRE",
 )
+
+
+@dataclass(frozen=True)
+class BoostDevices:
+    """Replica fingers on CMP_N fed from VDD through an rppd chain, whose tap PRE holds CMP_P before START."""
+    finger: Nmos  # MN1's finger, a diode on CMP_N
+    count: int
+    section: Rppd  # the VDD side, sections in series from the chain switch to PRE
+    sections: int
+    tap: Rppd  # PRE to CMP_N
+    chain_switch: Pmos  # ENB high opens the chain
+    precharge: Nmos  # CMP_P to PRE while SW_PRE is high
 
 
 @dataclass(frozen=True)
@@ -31,7 +43,7 @@ class CoreDevices:
     ramp_p: Pmos
     input_n: Nmos
     input_p: Pmos
-    hold: Pmos
+    boost: BoostDevices
 
 
 def schematic(devices):
@@ -51,15 +63,33 @@ def schematic(devices):
         Instance("MRP", devices.ramp_p, ("DRAIN", "SW_RAMPB", "TOP", "VDD")),
         Instance("MCN", devices.input_n, ("CMP_P", "SW_CIN", "DRAIN", "VSS")),
         Instance("MCP", devices.input_p, ("CMP_P", "SW_CINB", "DRAIN", "VDD")),
-        Instance("MHOLD", devices.hold, ("CMP_P", "SW_HOLDB", "VDD", "VDD")),
+        *boost_instances(devices.boost),
     )
     return Cell("vtc_core", PORTS, instances)
 
 
+def boost_instances(boost):
+    # CMP_P waits at PRE, a little above CMP_N, until the comparator input switch closes.
+    fingers = [Instance(f"MRB{index}", boost.finger, ("CMP_N", "CMP_N", "VSS", "VSS"))
+               for index in range(1, boost.count + 1)]
+    nodes = chain_nodes(boost)
+    sections = [Instance(f"RCH{index}", boost.section, (nodes[index - 1], nodes[index], "VSS"))
+                for index in range(1, boost.sections + 1)]
+    return (*fingers,
+            Instance("MCHAIN", boost.chain_switch, ("CHAIN", "ENB", "VDD", "VDD")),
+            *sections,
+            Instance("RTAP", boost.tap, ("PRE", "CMP_N", "VSS")),
+            Instance("MPRE", boost.precharge, ("CMP_P", "SW_PRE", "PRE", "VSS")))
+
+
+def chain_nodes(boost):
+    return ["CHAIN", *(f"CHAIN_{index}" for index in range(1, boost.sections)), "PRE"]
+
+
 # LAYOUT
 
-NMOS_ROW = ("MREP", "MN1", "MDIO", "MLS", "MBOT", "MSMP", "MRN", "MCN")
-PMOS_ROW = ("MRP", "MCP", "MHOLD")
+NMOS_ROW = ("MREP", "MN1", "MDIO", "MLS", "MBOT", "MSMP", "MRN", "MCN", "MPRE")
+PMOS_ROW = ("MRP", "MCP", "MCHAIN")
 DEVICE_GAP = 1.0  # between the actives of the switch row
 RING_CLEARANCE = 1.0  # from the row and its channels to the ptap ring
 WELL_GAP = 2.0  # from the ptap ring to the PMOS devices
@@ -71,6 +101,18 @@ CAP_GAP = 3.0  # between the two MIM capacitors
 TAB_REACH = 2.0  # from a plate's edge to its via
 WIRE = 0.3  # Metal3 columns and tabs
 BUS_NETS = ("VDD", "GATE", "CMP_N")
+CHAIN_NETS = ("CHAIN", "PRE", "CMP_N")  # leave the replica chain under the capacitors
+CHAIN_RISE = 2.0  # um, from the decoupling capacitor's left edge to the first rise
+CHAIN_RISE_PITCH = 1.2  # um, between the rises, which pass under the decoupling capacitor
+CHAIN_GAP = 1.0  # um, from the capacitors' lower edge to the chain's channel
+CHAIN_CHANNEL_GAP = 0.6  # um, from the heads' contact row to the channel
+RESISTOR_HEAD = 0.3  # um, contact row above a mirrored rppd's origin
+RESISTOR_SPACE = 0.85  # poly space between two rppd (Sal.b, Sal.d, Sal.e)
+
+
+def nmos_row(devices):
+    """The switch row's NMOS, the replica's extra fingers beside it."""
+    return tuple(f"MRB{index}" for index in range(1, devices.boost.count + 1)) + NMOS_ROW
 
 
 def placement(devices, cell=None):
@@ -81,7 +123,8 @@ def placement(devices, cell=None):
     # SWITCH ROW
     sources_drains, gates = [], []
     x = 0.0
-    for name in NMOS_ROW + PMOS_ROW:
+    row = nmos_row(devices) + PMOS_ROW
+    for name in row:
         if name == PMOS_ROW[0]:
             nmos_right = x - DEVICE_GAP
             x = nmos_right + RING_CLEARANCE + RING_WIDTH + WELL_GAP
@@ -96,7 +139,7 @@ def placement(devices, cell=None):
         gates.append(Pin(instance.net("g"), gate_x, gate_y, "Metal1"))
         x += pins.length + DEVICE_GAP
     tap_x = x - DEVICE_GAP + WELL_MARGIN
-    tallest = max(instances[name].device.w for name in NMOS_ROW + PMOS_ROW)
+    tallest = max(instances[name].device.w for name in row)
     tap_height = max(tallest, RING_WIDTH)
     layout.pcell("well_tap", "ntap1", {"w": f"{RING_WIDTH}u", "l": f"{tap_height}u"}, tap_x, 0.0)
     sources_drains.append(Pin("VDD", tap_x + RING_WIDTH / 2, 0.3, "Metal1"))
@@ -121,8 +164,10 @@ def placement(devices, cell=None):
     bus_right = inner_left - RING_WIDTH - BUS_GAP
     columns = {net: snap(bus_right - index * BUS_PITCH) for index, net in enumerate(BUS_NETS)}
 
+    rises = {net: snap(decoupling_x + CHAIN_RISE + index * CHAIN_RISE_PITCH) for index, net in enumerate(CHAIN_NETS)}
+
     lower_extend = {"VSS": (ring_left_x, max(ring_right_x, tabs["VSS"]))}
-    for net, x_tab in tabs.items():
+    for net, x_tab in list(tabs.items()) + list(rises.items()):
         low, high = lower_extend.get(net, (x_tab, x_tab))
         lower_extend[net] = (min(low, x_tab), max(high, x_tab))
     for net in BUS_NETS:
@@ -151,6 +196,39 @@ def placement(devices, cell=None):
         _top_plate_tab(layout, tabs[top_net], plate_top, lower[top_net][0])
         _bottom_plate_tab(layout, tabs[bottom_net], plate_top, lower[bottom_net][0])
 
+    # REPLICA CHAIN
+    # The sections and the tap lie below the capacitors, heads up, joined head to head
+    # on Metal1. A channel above the heads brings CHAIN, PRE and CMP_N to Metal3 rises
+    # under the decoupling capacitor, whose lower plate is VSS, and never under Cs.
+    boost = devices.boost
+    caps_bottom = plate_top - max(devices.cs.l, devices.decoupling.l)
+    resistors = [(f"RCH{index}", boost.section) for index in range(1, boost.sections + 1)] + [("RTAP", boost.tap)]
+    nodes = chain_nodes(boost) + ["CMP_N"]
+    pins, placed, x_resistor = [], [], cs_x
+    for index, (name, device) in enumerate(resistors):
+        pitch = device.w + device.ps
+        first, last = x_resistor + device.w / 2, x_resistor + device.b * pitch + device.w / 2
+        placed.append((name, device, x_resistor, first, last))
+        for net, x in ((nodes[index], first), (nodes[index + 1], last)):
+            if net in CHAIN_NETS:
+                pins.append((net, x))
+        x_resistor += (device.b + 1) * pitch - device.ps + RESISTOR_SPACE
+    extend = {net: (x, x) for net, x in rises.items()}
+    channel_depth = depth([Pin(net, x, None, "Metal3") for net, x in pins], extend)
+    heads = snap(caps_bottom - CHAIN_GAP - channel_depth - CHAIN_CHANNEL_GAP - RESISTOR_HEAD)
+    chain_tracks, _ = route(layout, [Pin(net, x, heads + RESISTOR_HEAD, "Metal3") for net, x in pins],
+                            heads + RESISTOR_HEAD + CHAIN_CHANNEL_GAP, extend, direction=1)
+    for (name, device, x, first, last), following in zip(placed, placed[1:] + [None]):
+        layout.pcell(name, "rppd", device.pcell_params(), x, heads, mirror=True)
+        if following is not None and name != "RTAP":
+            layout.rect("Metal1", last - 0.23, heads + 0.13, following[3] + 0.23, heads + 0.45)
+    chain_bottom = heads - max(device.l + isrc.section_overhang(device) for _, device in resistors)
+    for net, x_rise in rises.items():
+        y_low, y_high = chain_tracks[net][0], lower[net][0]
+        layout.rect("Metal3", x_rise - WIRE / 2, y_low - 0.1, x_rise + WIRE / 2, y_high + 0.1)
+        layout.via("Metal2", "Metal3", x_rise, y_low)
+        layout.via("Metal2", "Metal3", x_rise, y_high)
+
     # PAIR
     pair = isrc.placement(devices.pair)
     pair_box = pair.bbox()
@@ -171,11 +249,11 @@ def placement(devices, cell=None):
             layout.via("Metal2", "Metal3", x_column, y)
 
     # LABELS
-    for net in ("VIN", "TOP", "BOT", "GATE", "DRAIN", "CMP_P", "CMP_N", "VDD"):
+    for net in ("VIN", "TOP", "BOT", "GATE", "DRAIN", "CMP_P", "CMP_N", "VDD", "PRE"):
         y, low, high = lower[net]
         layout.label("Metal2", net, (low + high) / 2, y)
     for net in PORTS:
-        if net.startswith("SW_"):
+        if net.startswith("SW_") or net == "ENB":
             y, low, high = upper[net]
             layout.label("Metal2", net, (low + high) / 2, y)
     for net in ("PB", "SREF"):
@@ -197,7 +275,7 @@ def placement(devices, cell=None):
 
     # ORIGIN
     left = min(dx, cs_x - 0.6)
-    bottom = min(dy, plate_top - max(devices.cs.l, devices.decoupling.l) - 0.6)
+    bottom = min(dy, chain_bottom - 0.6)
     layout.shift(-left, -bottom)
     return layout
 

@@ -6,8 +6,8 @@ from pulden.layout.cmos import logic_row
 from pulden.layout.placement import Placement
 
 PORTS = ("VDD", "VSS", "EN", "SMP", "START", "CROSSED",
-         "SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_HOLDB", "OUT")
-SWITCHES = ("SW_DIO", "SW_LS", "SW_BOT", "SW_SMP", "SW_RAMP", "SW_RAMPB", "SW_HOLDB")
+         "SW_SMP", "SW_BOT", "SW_LS", "SW_DIO", "SW_RAMP", "SW_RAMPB", "SW_PRE", "ENB", "OUT")
+SWITCHES = ("SW_DIO", "SW_LS", "SW_BOT", "SW_SMP", "SW_RAMP", "SW_RAMPB", "SW_PRE", "ENB")
 INPUTS = ("EN", "SMP", "START", "CROSSED", "OUT")
 
 
@@ -92,13 +92,16 @@ def schematic(devices=LogicDevices()):
         *inverter(d, "OUTB", "DONE", "OUTB"),
         *inverter(d, "OUT", "OUTB", "OUT", d.driver_nmos, d.driver_pmos),
 
-        # ramp: SW_DIO and SW_HOLDB open before SW_RAMP closes, and close after it opens
+        # ramp: SW_DIO and SW_PRE open before SW_RAMP closes, and close after it opens
         # SW_DIO waits for SW_RAMPB, so that the PMOS half of the ramp switch is off too.
+        # SW_PRE, the comparator's precharge of CMP_P, follows SW_DIO by two fast
+        # gates and SW_RAMP by a slow one.
         *nor(d, "RAMP", ("ARMB", "DONE"), "RAMP"),
         *inverter(d, "RAMPB", "RAMP", "RAMPB"),
         *nor(d, "DIO", ("RAMP", "RAMPX"), "SW_DIO"),
-        *inverter(d, "HOLDB", "SW_DIO", "SW_HOLDB"),
-        *inverter(d, "HOLD", "SW_HOLDB", "HOLD", d.delay_nmos, d.delay_pmos),
+        *inverter(d, "HOLDB", "SW_DIO", "HOLDB"),
+        *inverter(d, "PRE", "HOLDB", "SW_PRE"),
+        *inverter(d, "HOLD", "HOLDB", "HOLD", d.delay_nmos, d.delay_pmos),
         *nor(d, "RSW", ("RAMPB", "HOLD"), "SW_RAMP"),
         *inverter(d, "RSWB", "SW_RAMP", "SW_RAMPB"),
         *inverter(d, "RAMPX", "SW_RAMPB", "RAMPX", d.margin_nmos, d.margin_pmos),

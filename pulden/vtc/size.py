@@ -4,7 +4,7 @@ from pathlib import Path
 
 from pulden import noise
 from pulden.characterise import CMIM_SIDE_UM, RPPD_B, RPPD_L_UM, RPPD_W_UM
-from pulden.devices import CapCmim, DeviceError, Nmos, Pmos, Rppd
+from pulden.devices import GRID_UM, RPPD_L_MIN_UM as RPPD_L_MIN, CapCmim, DeviceError, Nmos, Pmos, Rppd
 from pulden.vtc import core, isrc
 from pulden.writers.spice import write_spice
 
@@ -27,6 +27,9 @@ class Targets:
     switch_drop: float = 0.01  # V, largest drop of the ramp current across a closed switch
     sample_time_constants: float = 10.0  # within the track time
     settle_time_constants: float = 7.0  # 0.1%, within the level shift
+    first_input: float = 0.05  # V, bottom of the INL range, the earliest crossing
+    replica_settling: float = 3.0  # replica time constants before the earliest crossing
+    precharge_floor: float = 0.03  # V, least PRE above CMP_N, beyond the comparator's offset
 
 
 CS_STEP = 0.2  # um, side of the square capacitors
@@ -39,6 +42,9 @@ SWITCH_W = 0.3  # smallest switch with a contact across its width
 SWITCH_W_STEP = 0.1
 SIZING_ITERATIONS = 12
 GATE_CORNER = "ss_0"  # the gate-line and saturation checks
+CHAIN_SEGMENT = 13.0  # um, longest rppd segment of the replica chain, the room under the capacitors
+CHAIN_BENDS = 3  # both ends of a chain section on one side
+CHAIN_SWITCH = Pmos(w=1.0, l=0.13)
 
 
 @dataclass(frozen=True)
@@ -277,12 +283,19 @@ def size_vtc(corners, tables, source_noise, replica_noise, size_reference, targe
     ramp_p = Pmos(w=ramp_w, l=SWITCH_L)
     input_n = Nmos(w=SWITCH_W, l=SWITCH_L)
     input_p = Pmos(w=SWITCH_W, l=SWITCH_L)
-    hold = Pmos(w=SWITCH_W, l=SWITCH_L)
+
+    # REPLICA BOOST
+    boost, boost_figures = size_boost(tables, {
+        c.name: {"vdd_v": vdd, "current_a": currents[c.name],
+                 "cs_f": cs.capacitance * capacitance_scale(tables, c.name),
+                 "decoupling_f": decoupling.capacitance * capacitance_scale(tables, c.name),
+                 "vota_v": votas[c.name]}
+        for c in corners}, replica, pair.unit_resistance, targets)
 
     devices = core.CoreDevices(
         pair=pair, cs=cs, decoupling=decoupling, mn1=mn1, replica=replica,
         sample=sample, bottom=bottom, level_shift=level_shift, diode=diode,
-        ramp_n=ramp_n, ramp_p=ramp_p, input_n=input_n, input_p=input_p, hold=hold,
+        ramp_n=ramp_n, ramp_p=ramp_p, input_n=input_n, input_p=input_p, boost=boost,
     )
 
     # FIGURES AND CHECKS
@@ -314,6 +327,7 @@ def size_vtc(corners, tables, source_noise, replica_noise, size_reference, targe
         }
         checks.append(Check("vota_floor", name, votas[name], targets.vota_floor, "min"))
         figures[name]["replica_rms_v"] = replica_rms[name]
+        figures[name].update(boost_figures[name])
         checks.append(Check("replica_noise", name, replica_rms[name], targets.replica_share, "max"))
 
     checks += noise_checks(cs, corners, tables, sources, targets)
@@ -335,6 +349,95 @@ def size_vtc(corners, tables, source_noise, replica_noise, size_reference, targe
     checks.append(Check("ramp_switch_drop", gate, ramp_drop(ramp_w), targets.switch_drop, "max"))
 
     return VtcSizing(devices, reference, targets, figures, worst_corner, tuple(checks))
+
+
+def size_boost(tables, corners, finger, unit_resistance, targets=Targets()):
+    """Extra replica fingers on CMP_N, their rppd chain from VDD and its tap PRE.
+
+    corners: {name: {"vdd_v", "current_a", "cs_f", "decoupling_f", "vota_v"}}, with
+    the ramp current, which the replica also carries, and Cs and the replica's
+    decoupling at that corner. finger: MN1's device. unit_resistance: the pair's
+    unit, nominal; the ramp current is VDD / 3 across it.
+
+    The replica node settles with C / gm, and the kick it takes at START must have
+    decayed by targets.replica_settling time constants when the earliest input of
+    the INL range crosses, so fingers are added to raise gm. The chain carries their
+    current from VDD, at MN1's density, and a short part at its bottom end puts PRE a
+    fixed fraction of VDD - Vota above CMP_N. That is targets.first_input where the
+    difference is greatest, so that the earliest conversion sees almost no step of
+    CMP_P at START, and no less than targets.precharge_floor anywhere. Returns the
+    devices and each corner's predicted figures.
+    """
+    if not isinstance(corners, dict) or not corners:
+        raise SizingError("size_boost needs the core's figures at one corner or more")
+    for name, entry in corners.items():
+        for key in ("vdd_v", "current_a", "cs_f", "decoupling_f", "vota_v"):
+            value = entry.get(key) if isinstance(entry, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise SizingError(f"{key} = {value!r} at {name} is not a positive number")
+        if entry["vota_v"] + targets.first_input >= entry["vdd_v"]:
+            raise SizingError(f"Vota = {entry['vota_v']:g} V at {name} leaves the replica chain no headroom")
+    missing = [name for name in corners if name not in tables.corners]
+    if missing:
+        raise SizingError(f"the device tables lack the corners {', '.join(missing)}")
+
+    # FINGERS
+    def alone(name, entry):
+        return entry["decoupling_f"] / tables.nmos_gm(name, entry["current_a"], finger.w, finger.l)
+
+    def first(entry):
+        return targets.first_input * entry["cs_f"] / entry["current_a"]
+
+    slowest = max(alone(name, entry) / first(entry) for name, entry in corners.items())
+    count = max(1, math.ceil(targets.replica_settling * slowest - 1))
+
+    # CHAIN
+    # The nominal chain that carries count times the ramp current, averaged over the
+    # corners; the rppd corner scales both currents alike.
+    wanted = sum(unit_resistance * 3 * (entry["vdd_v"] - entry["vota_v"]) / (count * entry["vdd_v"])
+                 for entry in corners.values()) / len(corners)
+    fraction = targets.first_input / max(entry["vdd_v"] - entry["vota_v"] for entry in corners.values())
+    longest = Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=CHAIN_BENDS).resistance()
+    sections = math.ceil(wanted * (1 - fraction) / longest)
+    section = _chain_section(wanted * (1 - fraction) / sections)
+    tap_resistance = section.resistance() * sections * fraction / (1 - fraction)
+    bends = CHAIN_BENDS
+    while Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=bends).resistance() < tap_resistance:
+        bends += 2
+    tap = _chain_section(tap_resistance, bends)
+    total = section.resistance() * sections + tap.resistance()
+
+    # PREDICTION
+    figures = {}
+    for name, entry in corners.items():
+        across = entry["vdd_v"] - entry["vota_v"]
+        multiple = 3 * across / entry["vdd_v"] * unit_resistance / total
+        figures[name] = {
+            "boost_chain_a": multiple * entry["current_a"],
+            "boost_multiple": multiple,
+            "precharge_step_v": across * tap.resistance() / total,
+            "replica_tau_s": alone(name, entry) / (1 + multiple),
+            "replica_tau_alone_s": alone(name, entry),
+            "first_crossing_s": first(entry),
+        }
+    least = min(figures[name]["precharge_step_v"] for name in figures)
+    if least < targets.precharge_floor:
+        raise SizingError(f"PRE lies {least * 1e3:.1f} mV above CMP_N at one corner, less than "
+                          f"{targets.precharge_floor * 1e3:g} mV")
+    devices = core.BoostDevices(finger=finger, count=count, section=section, sections=sections, tap=tap,
+                                chain_switch=CHAIN_SWITCH, precharge=Nmos(w=SWITCH_W, l=SWITCH_L))
+    return devices, figures
+
+
+def _chain_section(resistance, bends=CHAIN_BENDS):
+    """rppd section of the replica chain with about the given nominal resistance; the model is linear in l."""
+    short = Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT / 2, b=bends).resistance()
+    long = Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=bends).resistance()
+    length = CHAIN_SEGMENT / 2 + (resistance - short) / (long - short) * CHAIN_SEGMENT / 2
+    if not RPPD_L_MIN <= length <= CHAIN_SEGMENT + GRID_UM:
+        raise SizingError(f"a chain section of {resistance / 1e3:.1f} kohm needs {length:.2f} um segments")
+    return Rppd(w=RPPD_W_UM, l=round(round(length / GRID_UM) * GRID_UM, 3), b=bends)
 
 
 def noise_checks(cs, corners, tables, sources, targets):
@@ -438,7 +541,7 @@ def prediction(sizing, limits):
         "devices": {
             name: getattr(devices, name).spice_params()
             for name in ("cs", "decoupling", "mn1", "replica", "sample", "bottom", "level_shift",
-                         "diode", "ramp_n", "ramp_p", "input_n", "input_p", "hold")
+                         "diode", "ramp_n", "ramp_p", "input_n", "input_p")
         } | {
             "pair_finger": devices.pair.finger.spice_params(),
             "pair_section": devices.pair.section.spice_params(),

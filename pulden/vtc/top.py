@@ -147,8 +147,8 @@ def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size
     # Metal5 runs up and down beside the core, Metal4 across.
     # VSS also rises into the logic's ptap strip, at a place clear of the logic's stubs.
     gap_low = snap(core_size[0] + 1.0)
-    # CMP_P and CMP_N keep the supplies between them, because CMP_P steps by most of
-    # VDD at START and any coupling onto the replica node CMP_N shifts the crossing.
+    # CMP_P and CMP_N keep the supplies between them, because CMP_P steps at START
+    # and any coupling onto the replica node CMP_N shifts the crossing.
     x_last = min(centre(logic_ports[net]["box"])[0] for net in logic.INPUTS) - INPUT_SPACE - 1.0
     x_vss = clear_x(layout, centre(logic_ports["VSS"]["box"])[1], snap(gap_low + INPUT_SPACE / 2),
                     snap(x_last), ("Metal2", "Metal3", "Metal4"), margin=0.45)
@@ -179,11 +179,15 @@ def placement(core_layout, core_size, ref_layout, ref_size, cmp_layout, cmp_size
     # Each leaves its core track upwards on Metal4, clear of the lower channel's tabs,
     # crosses to its column and reaches the comparator's input track, CMP_P from the
     # side along its own height and CMP_N from above, so that the two never run side by side.
+    # CMP_N turns across below CMP_P's turn, so CMP_P must rise to the left of CMP_N.
     y_switches = centre(core_ports["SW_DIO"]["box"])[1]
+    x_right = None
     for net, y_across in (("CMP_N", snap(y_switches - 5.0)), ("CMP_P", snap(y_switches - 5.0 + INPUT_SPACE))):
         box = core_ports[net]["box"]
         y_track = centre(box)[1]
-        x_take = clear_x(layout, y_track, box[0] + 0.5, box[2] - 0.5, ("Metal3", "Metal4"), prefer="high")
+        high = box[2] - 0.5 if x_right is None else min(box[2] - 0.5, x_right - INPUT_SPACE)
+        x_take = clear_x(layout, y_track, box[0] + 0.5, high, ("Metal3", "Metal4"), prefer="high")
+        x_right = x_take
         stack(layout, x_take, y_track, "Metal2", "Metal4")
         wire(layout, "Metal4", [(x_take, y_track), (x_take, y_across), (columns[net], y_across)])
         stack(layout, columns[net], y_across, "Metal4", "Metal5")

@@ -1,8 +1,9 @@
 * Behavioural stand-in of the vtc cell for tests/test_transfer.py
 * The including deck sets the global parameters standin_cs (F), standin_current (A),
 * standin_bow (1/V, the ramp current's rise with the capacitor voltage), standin_delay
-* (s, from the crossing to OUT), standin_bias (A drawn from VDD with EN high) and
-* standin_clear (1 clears the hold pair with EN low, 0 leaves it to find its own DC point).
+* (s, from the crossing to OUT), standin_gate (V on GATE at the crossing), standin_bias
+* (A drawn from VDD with EN high) and standin_clear (1 clears the hold pair with EN low,
+* 0 leaves it to find its own DC point).
 
 .subckt vtc VDD VSS VIN EN SMP START OUT
 * A control input counts as high from 0.55 VDD and as low below 0.45 VDD, linear between.
@@ -12,10 +13,15 @@
 .func clear() {max(on(V(SMP, VSS)), 1 - on(V(EN, VSS)))}
 
 * SAMPLE
-* 1 mS while SMP is high. The leak only gives TOP a DC path while it holds.
+* 1 mS while SMP is high. The leak only gives TOP a DC path while it holds. BOT stays at VSS.
 BSAMPLE VIN TOP I = 1m * (V(VIN) - V(TOP)) * on(V(SMP, VSS))
-CS TOP VSS {standin_cs}
+CS TOP BOT {standin_cs}
 RLEAK TOP VSS 1e15
+VBOT BOT VSS 0
+
+* GATE
+* GATE follows the voltage on Cs one to one, so that it equals standin_gate only at the crossing.
+BGATE GATE VSS V = {standin_gate} + V(TOP, BOT)
 
 * RAMP
 * The ramp follows the START edge itself, linear in time, and a latch set near the top of

@@ -30,7 +30,7 @@ Built so far:
 | Cell | Contents |
 |---|---|
 | `vtc_isrc` | reference and ramp PMOS as A B B A with a dummy at each end, their rppd units as four interleaved sections, all in one N-well inside an ntap ring |
-| `vtc_core` | the sampling capacitor Cs, MN1, the Vota replica with its decoupling capacitor, the seven switches and `vtc_isrc`, the NMOS in a ptap ring |
+| `vtc_core` | the sampling capacitor Cs, MN1, the Vota replica with its decoupling capacitor and three more fingers fed from VDD through an rppd chain, whose tap PRE holds CMP_P before START, the switches and `vtc_isrc`, the NMOS in a ptap ring and the chain below the capacitors |
 | `vtc_ref` | the reference amplifier that holds SREF at 2/3 VDD by driving the gate line PB, the divider of three matched rppd legs, and EN gating |
 | `vtc_cmp` | the comparator, a PMOS input pair for the low common mode of Vota, a second stage and an inverter to CROSSED, gated by EN |
 | `vtc_logic` | the switch phases from SMP, START, EN and CROSSED and the OUT latch, from sg13_lv devices; EN low or SMP high clears it |
@@ -56,11 +56,12 @@ The ports of `vtc_core`:
 | SW_SMP, SW_BOT, SW_LS, SW_DIO | sample, bottom-plate, level-shift and diode switches, NMOS, closed when high |
 | SW_RAMP, SW_RAMPB | ramp switch (top plate to MN1's drain), a transmission gate |
 | SW_CIN, SW_CINB | comparator input switch (MN1's drain to CMP_P), a transmission gate |
-| SW_HOLDB | comparator hold switch (CMP_P to VDD), PMOS, closed when low |
+| SW_PRE | precharge switch (CMP_P to PRE), NMOS, closed when high |
+| ENB | low lets the replica chain draw its current, high opens it (EN inverted) |
 | PB | gate line of the current-source pair, driven by the reference amplifier |
 | SREF | source of the reference PMOS, held at 2/3 VDD by the reference amplifier |
 | CMP_P, CMP_N | comparator inputs: MN1's drain in the ramp, and the Vota replica |
-| TOP, BOT, GATE, DRAIN | probes: the plates of Cs, the gate node and MN1's drain |
+| TOP, BOT, GATE, DRAIN, PRE | probes: the plates of Cs, the gate node, MN1's drain and the chain's tap |
 
 ## Commands
 
