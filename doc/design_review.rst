@@ -11,9 +11,10 @@ plan was changed for each. Built so far are the current-source pair
 per-corner noise overlay with its ``noise_hold`` bench, the reference
 ``vtc_ref`` with its ``ref_settle`` bench, the comparator ``vtc_cmp`` with
 its ``cmp_delay`` and ``cmp_noise_hold`` benches, the control logic
-``vtc_logic``, and the whole block ``vtc`` with its transfer and supply
-benches. Every other cover is not built yet and stands open in the pending
-list of the sign-off. Figures quoted here
+``vtc_logic``, the whole block ``vtc`` with its transfer and supply
+benches, and the replica boost with the precharge of CMP_P (change K, with its
+review at the end). Every other cover is not built yet and stands open in the
+pending list of the sign-off. Figures quoted here
 for the reference and the comparator come from ``signoff run signoff/vtc.toml``
 on commit fc90197.
 
@@ -70,11 +71,10 @@ Findings
        rises before the true crossing (row cmp_early), and the first stage's
        time constant is 9.4 ns at ff 0 C (row cmp_time_constant, 10 ns). The
        transfer bench on the extracted ``vtc`` at six corners (commit
-       233b8ac): an edge comes 43.8 to 70.3 ns after START at 0 V and 46.9 to
-       74.9 ns at 5 mV (rows transfer_edge_zero and transfer_edge_five,
-       100 ns), and no OUT rises before START in any slot. Its inl row misses
-       at three corners (1.31 LSB at ff 85 C), for the cause of findings 20
-       and 21, and stands in the pending list.
+       fce4986): an edge comes 36.6 to 59.0 ns after START at 0 V and 40.1 to
+       64.5 ns at 5 mV (rows transfer_edge_zero and transfer_edge_five,
+       100 ns), and no OUT rises before START in any slot. Its inl row gives
+       0.013 to 0.237 LSB.
    * - 4\. CI time with noise faults
      - The quarter_cs and noise_factor_two faults each run the noise bench
        again, and that bench holds over 70% of the bench time. Three noise
@@ -133,9 +133,9 @@ Findings
      - The divider legs are short (finding 1), the dummies of the resistor
        pair are short end segments, and Pulden reports the rppd area beside
        Cs.
-     - The area row on ``vtc``: 212.44 x 88.36 um, 18,773 um2 against
+     - The area row on ``vtc``: 214.28 x 88.97 um, 19,063 um2 against
        20,000 um2, with Cs at 729 um2 and the pair's rppd at 1,928 um2
-       (``build/vtc/layout.json`` and signoff lvs on commit 233b8ac).
+       (``build/vtc/layout.json`` and signoff lvs on commit fce4986).
    * - 9\. A missed design target aborts the quarter-capacitor fault
      - The quarter_cs patch in ``size_vtc`` makes Pulden's own noise check
        fail. If that miss stops the build, the sign-off counts the fault as
@@ -208,15 +208,15 @@ Findings
        and in the ramp. That alone gives 2.12 to 3.31 LSB of endpoint INL over
        the corners.
      - High
-     - CMP_P is held at VDD in track and hold and joins MN1's drain only in
-       the ramp, and CMP_N is the Vota replica, so no comparator input touches
-       a floating node. ``vtc_core`` is built this way.
+     - CMP_P waits at PRE, a tap of the replica chain (change K), in track
+       and hold and joins MN1's drain only in the ramp, and CMP_N is the Vota
+       replica, so no comparator input touches a floating node. ``vtc_core``
+       is built this way.
      - LVS of ``vtc_core``, and core_ramp on the extracted ``vtc_core`` at six
        corners, which judges core_inl and prints the stored capacitor voltage
        after the level shift. ``vtc_cmp`` has only gates on CMP_P (51 to
        57 fF at balance). The inl row of the transfer bench on ``vtc`` comes to
-       0.69 to 1.31 LSB (commit 233b8ac), above the row at three corners and
-       open in the pending list, for the kick of findings 20 and 21.
+       0.013 to 0.237 LSB (commit fce4986).
    * - 15\. No headroom for the reference at ss 0 C
      - With SREF at VDD/2 the drawn pair needs its gate line at 0.09 V at
        ss 0 C, below where an amplifier output stops. The current falls to 76
@@ -289,22 +289,26 @@ Findings
    * - 20\. A replica fed from PB loads the gate line
      - A k-fold replica fed from PB adds k - 1 branches to the gate line and
        delays the reference's settling, and k = 4 does not reach the 10 ns
-       recovery.
+       recovery. As first drawn, the comparator's delay after the capacitor
+       crossing was +2.07 LSB longer at 50 mV than at 500 mV at ff 85 C, and
+       the endpoint INL was 0.69 to 1.31 LSB.
      - High
-     - The plan no longer prescribes a k-fold replica; any replica current
-       comes from a source that is not on PB.
-     - Not built yet. ``vtc`` keeps the drawn replica fed by the reference
-       branch. On ``vtc`` we found that CMP_P and CMP_N routed side by side
-       over about 100 um raised the INL at tt 85 C from 1.12 to 3.90 LSB, so
-       the two inputs now run apart (notes of ``vtc``, section Layout).
+     - Three more fingers of MN1's size on CMP_N, fed from VDD through an rppd
+       chain gated by ENB, nothing on PB, sized so that the replica's kick has
+       decayed by three time constants at the earliest crossing (change K).
+     - Rows cmp_delay_spread (-0.022 to -0.003 LSB), inl (0.013 to 0.237 LSB)
+       and ref_settle (0.33 to 0.46 us) at six corners on the extracted
+       ``vtc``, ``signoff run`` on commit fce4986.
    * - 21\. What remains after a kick-free CMP_N comes from MN1's loop
      - With CMP_N ideal the delay spread is still 0.15 to 0.45 LSB, from
        CMP_P's charge dumped on MN1's drain at START.
      - Medium
-     - The transfer bench prints the gate node at the 50 mV crossing and the
+     - CMP_P waits at PRE, 44 to 50 mV above CMP_N, instead of VDD, so it steps
+       by little at START for the inputs that cross first (change K). The
+       transfer bench prints the gate node at the 50 mV crossing and the
        comparator's delay spread as an own row.
-     - Not built yet. The transfer bench prints START to OUT and the INL, not
-       yet the gate node or the delay spread.
+     - Row cmp_delay_spread and the printed gate node (157.2 to 285.7 mV at the
+       50 mV crossing), transfer bench at six corners on commit fce4986.
    * - 22\. The area table was stale
      - The drawn cells total 16,231 um2 without logic, and the tightest
        placement of the outlines leaves about 2,900 um2 for logic, spacing and
@@ -312,8 +316,9 @@ Findings
      - Medium
      - The area table is rebuilt from the drawn outlines, and the cells may be
        re-packed at the top level.
-     - The area row on ``vtc``: 18,773 um2 with the logic (1,237 um2), its
-       wiring and spacing (commit 233b8ac), 1,227 um2 under the row.
+     - The area row on ``vtc``: 19,063 um2 with the logic (1,265 um2), its
+       wiring, spacing and the replica chain (commit fce4986), 937 um2 under
+       the row.
    * - 23\. A channel's EN does not control a shared pair
      - A follower with EN low beside an awake leader still draws both branch
        currents, and a leader that sleeps stops every follower's ramp.
@@ -452,12 +457,10 @@ finding.
        at 500 mV, about one LSB at the fast slope. Part of it comes from
        coupling between the extracted CMP_P and CMP_N tracks.
      - Medium
-     - None yet. Only the part of the delay that is not linear in Vin reaches
-       the endpoint INL. Options are a lower hold level for CMP_P, more
-       decoupling on CMP_N, or a smaller pair.
-     - cmp_delay prints the delay difference and the kicks at six corners; no
-       row holds them. The inl row of the transfer bench, open in the pending
-       list, will judge the effect.
+     - Removed by change K.
+     - cmp_delay prints the delay difference and the kicks at six corners. The
+       rows cmp_delay_spread and inl of the transfer bench judge the whole
+       chain.
    * - I\. Noise hold bench as a deck with a post script
      - A command bench receives the extracted netlist of its own cell only, so
        noise_hold on ``vtc_core`` could not have ``vtc_ref`` in place. A deck
@@ -490,3 +493,100 @@ finding.
      - The hold rows of noise_hold and cmp_noise_hold at six corners; the
        scatter at 2500 windows is estimated from the runs at 1000, not yet
        measured over several runs.
+
+   * - K\. Replica boost and precharge of CMP_P
+     - The comparator's delay after the capacitor crossing depended on the
+       input, +2.07 LSB of time at ff 85 C between 50 and 500 mV (findings 20
+       and 21, change H), so the endpoint INL missed the row at three corners.
+       A prototype on the extracted block found two causes that remain once the
+       step of CMP_P is removed. With CMP_P joined to MN1's drain before START
+       the pair still moves from balance to +Vin at START and back, and a
+       constant precharge at CMP_N + 50 mV alone left -0.39 LSB at ff 85 C.
+     - High
+     - ``size_boost``: three more replica fingers fed from VDD through an rppd
+       chain, 2.0 to 2.7 uA, and the chain's tap PRE, which holds CMP_P
+       through an NMOS switch (SW_PRE) outside the ramp. The sizing rules and
+       figures are in the notes of ``vtc_core``, section Replica boost and
+       precharge. The review below set the tap to 50 mV where it is highest.
+     - Rows cmp_delay_spread and inl at six corners (commit fce4986); the
+       extracted replica time constant against the prediction (notes of
+       ``vtc_core``); ``tests/test_vtc_size.py`` (the finger count against a
+       hand value and one step past it, the tap at the greatest corner in
+       either order, the 30 mV floor); ``tests/test_core.py`` (the chain below
+       the capacitors, its rises under the decoupling capacitor only);
+       ``tests/test_logic.py`` (SW_PRE opens before the ramp switch closes and
+       closes after it opens, at three corners).
+
+
+Review of change K
+------------------
+
+A reviewer who had no part in the fix worked it on the extracted flat netlist
+of ``vtc``, with the fix added to that netlist, in a short transfer deck of
+eleven inputs from 0 to 500 mV. The review ran while the layout was being
+written, and its one change (the tap) went into the sizing before the layout
+was committed. These are the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 10 26
+
+   * - Case
+     - Result
+     - Severity
+     - Action
+   * - PRE above CMP_N at 0.7 and 1.4 times nominal, and CMP_N 5 mV off
+       Vota in either sense, at ff 85 C and ss 0 C
+     - Every case passed. The worst was PRE at 1.4 times nominal with CMP_N
+       5 mV high at ff 85 C, with a spread of +0.215 LSB against 0.25. The
+       spread grows by about 0.004 LSB for each millivolt that PRE lies above
+       the 50 mV input.
+     - Medium
+     - The tap was lowered. The sizing puts PRE 50 mV above CMP_N where it is
+       highest (ff 85 C) instead of where it is lowest, giving 43.8 to 50.0 mV.
+   * - Inputs below PRE (0, 5 and 20 mV)
+     - An edge 48 to 81 ns after START, and OUT never high before START. The
+       comparator reads "not crossed" before START with CMP_P 39 mV or more
+       above CMP_N in every case.
+     - None
+     - The rows transfer_edge_zero and transfer_edge_five hold it (36.6 to
+       64.5 ns on commit fce4986).
+   * - The precharge switch
+     - It opens 1.23 to 1.38 ns before the ramp switch closes and closes 0.87
+       to 1.47 ns after it opens, in the reviewer's netlist, where an added
+       inverter drove it from the drawn logic's SW_HOLDB. Its
+       opening pulls PRE down by 12 to 14 mV for a few ns, and its closing
+       after OUT kicks CMP_N by -5.1 to -5.6 mV, which decays below 0.24 mV
+       within about 80 ns.
+     - Low
+     - The logic drives SW_PRE from the diode phase with two fast gates, and
+       ``tests/test_logic.py`` holds both gaps to 0.2 ns at three corners
+       (0.38 to 0.73 ns on the schematic).
+   * - Start-up from EN
+     - CMP_N and PRE settle within 0.5 mV in 0.23 to 0.32 us, against 0.64 to
+       1.11 us for CMP_N as first drawn.
+     - None
+     - The startup bench, not built yet, open in the pending list, will judge
+       the whole wake-up.
+   * - Supply and sleep
+     - 2.0 to 2.7 uA more with EN high. 59.7 nA with EN low at ff 85 C,
+       against 58.9 nA as first drawn.
+     - None
+     - Row supply at six corners. The powerdown bench is not built yet.
+   * - Noise of the replica node
+     - 48.0 to 61.0 uV from 1 kHz to 1 GHz, against 56.9 to 74.5 uV as first
+       drawn, because the fingers lower the share of the reference PMOS's
+       noise. With the comparator's 98.3 uV this gives 115.7 uV against its
+       125 uV share.
+     - None
+     - The edge_noise row of the noise bench, not built yet, will judge it.
+   * - VDD at 1.08 and 1.32 V
+     - The spread stays within 0.10 LSB. At 1.08 V and ss 0 C the INL was
+       22.6 LSB, because the ramp compresses above 400 mV, which points at the
+       ramp's headroom and not at the fix.
+     - Low
+     - None. The specification's corners are all at 1.2 V.
+
+The reviewer did not run the other four corners off nominal, the comparator's
+own offset, mismatch samples, or transient noise.
+

@@ -8,8 +8,8 @@ the control logic ``vtc_logic``. SMP high tracks VIN on Cs. The falling edge of
 SMP takes the sample, and the level shift stacks Cs on MN1. The rising edge of
 START opens MN1's diode and starts the ramp, and OUT rises at the first
 comparator crossing after it. The time from START to OUT is proportional to
-VIN, 1.45 ns per millivolt at tt 85 C (the endpoint slope of the transfer
-bench on commit 233b8ac). OUT stays high until SMP rises again or EN falls.
+VIN, 1.46 ns per millivolt at tt 85 C (the endpoint slope of the transfer
+bench on commit fce4986). OUT stays high until SMP rises again or EN falls.
 
 Pulden writes the schematic of ``vtc`` as one flat subcircuit of kit devices.
 The core keeps its own net and device names (TOP, BOT, GATE, DRAIN, CMP_P,
@@ -79,7 +79,7 @@ logic draws leakage only (0.8 nA at tt 27 C on the schematic, from
      - SW_LS
      - SW_DIO
      - SW_RAMP
-     - SW_HOLDB
+     - SW_PRE
    * - track (SMP high)
      - X
      - X
@@ -110,16 +110,19 @@ logic draws leakage only (0.8 nA at tt 27 C on the schematic, from
      - X
 
 SW_RAMP and SW_RAMPB also drive the comparator input switch (SW_CIN and
-SW_CINB of the core). SW_HOLDB is low when the hold switch is closed.
+SW_CINB of the core). SW_PRE closes the core's precharge switch, which holds
+CMP_P at PRE outside the ramp. The logic also passes ENB (EN inverted) to the
+core, where it gates the replica chain.
 
 Every order of the plan is set by a gate that waits for the switch before it:
 
 - At SMP fall SW_BOT opens first, a stage of 1.5 um long devices later SW_SMP,
   and a second slow stage later SW_LS closes.
 - At SMP rise SW_LS opens before SW_BOT closes.
-- At START SW_DIO opens and SW_HOLDB rises before the ramp switch closes.
+- At START SW_DIO opens, and SW_PRE falls two fast gates later, before the ramp
+  switch closes.
 - At OUT, or EN low during the ramp, both halves of the ramp switch open before
-  SW_DIO closes and SW_HOLDB falls.
+  SW_DIO closes and SW_PRE rises.
 
 .. list-table:: Gaps at VDD/2 on the schematic, 10 fF on each switch output and 20 fF on SW_RAMP, SW_RAMPB and OUT (ns)
    :header-rows: 1
@@ -142,28 +145,32 @@ Every order of the plan is set by a gate that waits for the switch before it:
      - 0.59
      - 0.70
    * - SW_DIO fall to the ramp switch closing
-     - 0.68
      - 0.61
-     - 0.79
-   * - SW_HOLDB rise to the ramp switch closing
-     - 0.54
-     - 0.49
-     - 0.61
+     - 0.56
+     - 0.70
+   * - SW_PRE fall to the ramp switch closing
+     - 0.39
+     - 0.38
+     - 0.43
    * - ramp switch open to SW_DIO rise
      - 0.34
      - 0.30
      - 0.40
+   * - ramp switch open to SW_PRE rise
+     - 0.60
+     - 0.51
+     - 0.73
    * - START to the ramp switch closing
-     - 1.16
-     - 1.01
-     - 1.38
+     - 1.09
+     - 0.95
+     - 1.29
    * - CROSSED to OUT
      - 0.47
      - 0.38
      - 0.58
 
 The gaps come from ngspice with ``tests/cases/logic/timing.sp`` on the
-schematic of commit 233b8ac. ``tests/test_logic.py`` holds every gap to 0.2 ns
+schematic of commit fce4986. ``tests/test_logic.py`` holds every gap to 0.2 ns
 at these three corners with 5 to 20 fF loads. A single gate delay gave 0.05 to
 0.16 ns at ff 85 C before the slow stages were added.
 
@@ -177,8 +184,8 @@ Layout
 
 The core sits at the origin with its pair on the left. The logic lies above
 the core's switch row, and its switch outputs leave at the left end of its
-channel. Seven Metal2 tracks between the logic and the core's ring carry them
-to the core's switch tracks, which they reach on Metal3. The reference and the
+channel. Eight Metal2 tracks between the logic and the core's ring carry them,
+and ENB, to the core's switch tracks, which they reach on Metal3. The reference and the
 comparator sit to the right, the reference on top, both flipped so that their
 ports face the core.
 
@@ -190,29 +197,36 @@ ports face the core.
   height. With the two inputs side by side over about 100 um the endpoint INL
   at tt 85 C was 3.90 LSB, and 1.12 LSB with them apart (``signoff sim
   signoff/vtc.toml transfer --corner tt_85`` on the layouts of commits 4450a8a
-  and 7976e89), because CMP_P falls by most of VDD at START and the coupling
-  kicks the replica node.
+  and 7976e89), because CMP_P then fell by most of VDD at START and the
+  coupling kicked the replica node. CMP_P now steps by no more than VIN at
+  START, and CMP_P's Metal4 rise is kept to the left of CMP_N's, whose turn
+  towards its column passes below CMP_P's.
 - VIN leaves the lower channel downwards, passes above the capacitors and runs
   down between the pair and Cs. Nothing is routed under Cs.
 - The logic's ptap strip takes VSS from the VSS column, and its ntap strip
   takes VDD from the core's VDD bus, because SREF and PB run over the strip.
 
-.. list-table:: Outline, from ``python3 -m pulden build`` on commit 233b8ac (``build/vtc/layout.json``)
+.. list-table:: Outline, from ``python3 -m pulden build`` on commit fce4986 (``build/vtc/layout.json``)
    :header-rows: 1
    :widths: 60 40
 
    * - Quantity
      - Value
    * - Bounding box
-     - 212.44 x 88.36 um
+     - 214.28 x 88.97 um
    * - Area
-     - 18,773 um2, against 20,000 um2 (row area)
+     - 19,063 um2, against 20,000 um2 (row area)
    * - Cs, 27 x 27 um
      - 729 um2
    * - rppd of the current-source pair with its dummies
      - 1,928 um2
    * - ``vtc_logic``
-     - 1,237 um2
+     - 1,265 um2
+
+The replica chain added no outline, because it lies in the core below the
+capacitors, where the core's outline was empty. The block grew by 290 um2
+because the logic took one more column (the SW_PRE inverter) and the bridge an
+eighth track.
 
 ``signoff run`` passes drc, lvs, pex and lef for ``vtc`` and each cell.
 
@@ -226,7 +240,12 @@ at 500 mV, and then checks an edge at 0 V and at 5 mV. Each slot tracks for
 START. The deck is written by ``python3 -m pulden.decks``. The post script
 takes the endpoint INL of START to OUT against VIN at 9 bits, with the LSB of
 time set by the endpoint line. It fails the run if any conversion has no START
-or no OUT edge, or OUT is high before START. The deck runs with Gear integration
+or no OUT edge, or OUT is high before START. For each conversion the deck
+also records when the voltage on Cs (TOP - BOT) crosses zero after START and
+the gate node at that instant. The comparator's delay is OUT after that
+crossing, and the own row cmp_delay_spread holds the delay at 50 mV minus the
+delay at 500 mV, in LSB of time, within 0.25 LSB either way. A conversion
+without the crossing fails the run. The deck runs with Gear integration
 and trtol=1. With the default tolerance OUT switched between two 2 ns time
 points and START to OUT came out in 2 ns steps (1.4 LSB), and with
 trapezoidal integration and trtol=1 the run stopped on a too small time step
@@ -250,9 +269,8 @@ lies between 0.2 and 1.0 V at the operating point.
 Figures per corner
 ------------------
 
-Transfer: ``signoff sim signoff/vtc.toml transfer -j 6`` on commit 233b8ac, on
-the extracted netlist. Supply: ``signoff sim signoff/vtc.toml supply -j 6`` on
-the same commit.
+``signoff run signoff/vtc.toml`` on commit fce4986, on the extracted netlist
+(transfer and supply benches).
 
 .. list-table::
    :header-rows: 1
@@ -266,68 +284,123 @@ the same commit.
      - ff 0 C
      - ff 85 C
    * - endpoint INL (LSB), row inl 1
-     - 0.86
-     - 1.08
-     - 0.69
-     - 0.90
-     - 1.01
-     - 1.31
+     - 0.020
+     - 0.013
+     - 0.237
+     - 0.071
+     - 0.017
+     - 0.025
+   * - input of the largest INL error (mV)
+     - 387
+     - 223
+     - 450
+     - 437
+     - 475
+     - 135
+   * - delay at 50 mV minus at 500 mV (LSB), row cmp_delay_spread 0.25
+     - -0.003
+     - -0.018
+     - -0.011
+     - -0.016
+     - -0.008
+     - -0.022
+   * - comparator delay after the crossing at 50 / 500 mV (ns)
+     - 36.53 / 36.53
+     - 44.44 / 44.47
+     - 41.77 / 41.79
+     - 51.05 / 51.08
+     - 31.69 / 31.70
+     - 39.67 / 39.69
+   * - gate node at the 50 mV crossing (mV)
+     - 249.7
+     - 189.1
+     - 285.7
+     - 223.9
+     - 216.4
+     - 157.2
    * - full-scale ramp, START to OUT at 500 mV (us), row ramp 0.5 to 1.0
      - 0.753
-     - 0.775
-     - 0.907
-     - 0.933
-     - 0.613
-     - 0.633
+     - 0.772
+     - 0.909
+     - 0.932
+     - 0.612
+     - 0.629
    * - against the predicted ramp (%), row slope_prediction 25
      - 5.0
-     - 6.4
-     - 4.7
-     - 6.0
-     - 5.4
-     - 7.2
+     - 6.1
+     - 4.9
+     - 5.9
+     - 5.2
+     - 6.6
    * - ramp from the endpoint slope (us)
-     - 0.717
-     - 0.726
-     - 0.869
-     - 0.881
-     - 0.580
-     - 0.587
+     - 0.719
+     - 0.729
+     - 0.871
+     - 0.883
+     - 0.582
+     - 0.590
    * - offset, the endpoint line at 0 V (ns)
-     - 35.5
-     - 48.4
-     - 37.9
-     - 52.4
-     - 32.8
-     - 45.6
+     - 33.6
+     - 43.0
+     - 37.7
+     - 48.6
+     - 29.8
+     - 39.1
    * - START to OUT at 0 V (ns)
-     - 48.9
-     - 63.6
-     - 54.7
-     - 70.3
-     - 43.8
-     - 58.4
+     - 41.6
+     - 52.6
+     - 47.2
+     - 59.0
+     - 36.6
+     - 47.5
    * - START to OUT at 5 mV (ns)
-     - 52.8
-     - 67.5
-     - 59.2
-     - 74.9
-     - 46.9
-     - 61.5
+     - 45.9
+     - 56.7
+     - 52.6
+     - 64.5
+     - 40.1
+     - 51.2
    * - mean VDD current (uA), row supply 50
-     - 22.6
-     - 19.4
-     - 19.9
-     - 17.2
-     - 25.3
-     - 21.7
+     - 24.8
+     - 21.8
+     - 21.9
+     - 19.3
+     - 27.8
+     - 24.4
 
-Every conversion lies below the endpoint line, and the error peaks at 148 to
-161 mV, as the review found with the extracted cells and ideal phases (Design
-review of the VTC plan, third round). The INL misses the row at tt 85 C, ff 0 C
-and ff 85 C and stands in the pending list. The cause is the comparator's kick
-at START, which the plan's next step removes.
+With the replica boost and the precharge (design review, change K) the
+comparator's delay no longer depends on the input: the spread is within 0.022
+LSB at every corner, against +2.07 LSB at ff 85 C as first drawn (transfer
+bench at ff 85 C on the tree of commit 908943e with the new prints). The INL
+meets the design target of 0.5 LSB everywhere. At ss 0 C its error peaks near
+full scale (450 mV) while the delay stays flat, so it comes from the ramp itself
+near the top of the range, not from the comparator. The core's own capacitor
+crossing gives 0.008 to 0.042 LSB in core_ramp, whose 13 conversions stop at
+500 mV, and we have not followed the ss 0 C figure further.
 
-The prediction error includes the comparator and logic delay, 33 to 52 ns,
+The block draws 2.0 to 2.7 uA more than before, the chain's current, within
+the 5 uA that the plan's budget sets aside for the fix.
+
+The prediction error includes the comparator and logic delay, 30 to 49 ns,
 because Pulden predicts the ramp alone. The ramp from the endpoint slope lies
-within 0.51% of the prediction at every corner.
+within 0.52% of the prediction at every corner.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Budget
+     - Plan
+     - Drawn
+   * - active supply, worst corner
+     - 33.5 uA in the plan's table, of it 5 uA for the fix of the kick, against the 50 uA row
+     - 27.8 uA at ff 0 C, of it 2.56 uA in the replica chain (supply bench and ``build/vtc/prediction.json`` on commit fce4986)
+   * - comparator's share of the edge noise
+     - 125 uV
+     - 98.3 uV of the comparator at ff 85 C (cmp_noise row, commit fce4986) and 61.0 uV of the replica node at ff 85 C (``.noise`` of the extracted block with the boost, review of change K), 115.7 uV together
+   * - area
+     - 20,000 um2 (row area)
+     - 19,063 um2 (commit fce4986)

@@ -112,8 +112,9 @@ to the contact size (Gat.d).
 Benches
 -------
 
-Both benches run on the extracted netlist at every corner. The figures below are
-from ``signoff run signoff/vtc.toml`` on commit fc90197
+Both benches run on the extracted netlist at every corner. The cmp_delay figures
+below are from ``signoff run signoff/vtc.toml`` on commit fce4986 and the
+cmp_noise_hold figures from the run on commit fc90197
 (``build/signoff/vtc/spec/cmp_delay`` and ``cmp_noise_hold``).
 
 cmp_delay
@@ -126,8 +127,8 @@ build's figures, so the post script compares that Vota with the corner's
 ``vota_v`` in ``build/vtc/prediction.json`` and fails beyond 20 mV. The copy
 runs at 0.18 uA per um of width, inside the drawn replica's 0.17 to 0.21 uA
 per um (4.1/2 um at 0.69 to 0.85 uA), and its Vota lies 1.3 to 8.6 mV from the
-build's. CMP_P is held at
-VDD, released to Vota + Vin within 2 ns at START and then falls at the slope
+build's. CMP_P waits 50 mV above the bench's Vota, as the core's precharge
+holds it, is released to Vota + Vin within 2 ns at START and then falls at the slope
 through Vota and 150 ns past it. The slopes are 0.5 and 1 mV/ns, the ends of the
 ramp row (1.0 and 0.5 us full scale), for Vin of 50 and 500 mV. EN is low for
 the first 100 ns and again at the end. A DC sweep of CMP_P gives the offset. The
@@ -145,49 +146,49 @@ post script ``python3 -m pulden.cmp_measure cmp_delay`` reads the waveforms.
      - off_na
      - Vota, bench diode / build (mV)
    * - tt_0
-     - 32.8
-     - 32.8 / 31.9
-     - 0.92 / 0.79
+     - 31.9
+     - 31.7 / 31.9
+     - -0.22 / -0.33
      - 0.76
      - 15.3
      - 3.7
      - 247.8 / 244.7
    * - tt_85
-     - 43.1
-     - 43.1 / 41.8
-     - 1.32 / 0.93
+     - 41.8
+     - 41.4 / 41.8
+     - -0.39 / -0.50
      - 0.75
      - 11.4
-     - 7.1
+     - 7.0
      - 186.9 / 183.3
    * - ss_0
-     - 35.3
-     - 35.3 / 34.5
-     - 0.85 / 0.73
+     - 34.5
+     - 34.3 / 34.5
+     - -0.20 / -0.30
      - 0.79
      - 13.4
      - 3.3
      - 288.2 / 281.1
    * - ss_85
-     - 45.6
-     - 45.6 / 44.4
-     - 1.22 / 0.86
+     - 44.4
+     - 44.0 / 44.4
+     - -0.36 / -0.46
      - 0.77
      - 10.1
      - 5.3
      - 227.4 / 218.8
    * - ff_0
-     - 31.1
-     - 31.1 / 30.2
-     - 0.98 / 0.85
+     - 30.2
+     - 29.9 / 30.2
+     - -0.24 / -0.37
      - 0.79
      - 17.0
-     - 3.7
+     - 3.6
      - 209.6 / 210.9
    * - ff_85
-     - 42.2
-     - 42.2 / 40.8
-     - 1.41 / 1.01
+     - 40.8
+     - 40.4 / 40.8
+     - -0.42 / -0.54
      - 0.82
      - 12.6
      - 12.9
@@ -302,16 +303,17 @@ Open points
   to spare. The input-referred noise of a single pole is near 2kT(1 +
   gm_mirror/gm_pair)/(gm tau), so a shorter time constant at the same noise
   needs more pair current, and ff 0 C already draws 17.0 uA of the 20 uA.
-- The delay at 50 mV is longer than at 500 mV by 0.73 to 1.41 ns, about one LSB
-  at the fast slope. Most of it is the kick on CMP_N at START (1.9 to 2.4 mV at
-  the 50 mV crossing against 1.1 to 1.3 mV at 500 mV), which decays with the
-  replica's time constant of about 90 ns. The release of CMP_P from VDD turns
-  the A side on at a small input, and the extraction adds coupling between the
-  CMP_P and CMP_N tracks. This goes straight into the INL row and needs a fix
-  at the core's level (a lower hold level for CMP_P, or more decoupling on
-  CMP_N) or a smaller pair.
+- Released from VDD, as first drawn, CMP_P kicked CMP_N by 1.9 to 2.4 mV at a
+  50 mV input against 1.1 to 1.3 mV at 500 mV, and the delay at 50 mV was 0.73
+  to 1.41 ns longer. Released from 50 mV above Vota, the kick is 0.7 to 0.9 mV
+  at 50 mV and 1.1 to 1.3 mV at 500 mV, and the delay at 50 mV is 0.20 to
+  0.54 ns shorter, in this bench whose CMP_N is a single replica diode without
+  the core's extra fingers. On the whole block, with the core's faster replica
+  node, the difference is within 0.022 LSB (row cmp_delay_spread, notes of
+  ``vtc``).
 - The extraction roughly doubles the first stage's time constant against the
   schematic, from coupling between the long tracks of the shared channels.
 - The area is 1849 um2 against 1500 um2.
-- No row holds the delay difference yet. The offset is printed but has no row,
-  because it only shifts every conversion by the same time.
+- The row cmp_delay_spread of the transfer bench holds the delay difference on
+  the whole block. The offset is printed but has no row, because it only shifts
+  every conversion by the same time.

@@ -11,10 +11,13 @@ logic are not part of this cell. Its ramp bench drives the switch gates and
 holds SREF with bench sources, and its noise bench puts ``vtc_ref`` on SREF.
 
 The reference branch of the pair feeds the Vota replica, a copy of MN1 on
-CMP_N, so both pair drains sit at Vota (design review, change A). CMP_P is held
-at VDD by the hold switch in track, hold and stop, and joins MN1's drain through
-the comparator input switch in the ramp. No comparator input touches the
-floating top plate or the gate node.
+CMP_N, so both pair drains sit at Vota (design review, change A). Three more
+fingers of MN1's size sit on CMP_N, fed from VDD through an rppd chain, so the
+replica node settles four times faster without a load on PB. A tap near the
+chain's bottom end, PRE, lies 44 to 50 mV above CMP_N. The precharge switch
+holds CMP_P at PRE in track, hold and stop, and CMP_P joins MN1's drain through
+the comparator input switch in the ramp (design review, change K). No
+comparator input touches the floating top plate or the gate node.
 
 Ports
 -----
@@ -41,14 +44,16 @@ Ports
      - ramp switch, TOP to DRAIN, transmission gate
    * - SW_CIN, SW_CINB
      - comparator input switch, DRAIN to CMP_P, transmission gate
-   * - SW_HOLDB
-     - comparator hold switch, CMP_P to VDD, PMOS, closed when low
+   * - SW_PRE
+     - precharge switch, CMP_P to PRE, NMOS, closed when high
+   * - ENB
+     - low lets the replica chain conduct (EN inverted by the logic)
    * - PB, SREF
      - gate line and reference source of the pair
    * - CMP_P, CMP_N
      - comparator inputs
-   * - TOP, BOT, GATE, DRAIN
-     - probes: the plates of Cs, the gate node and MN1's drain
+   * - TOP, BOT, GATE, DRAIN, PRE
+     - probes: the plates of Cs, the gate node, MN1's drain and the chain's tap
 
 Sizing
 ------
@@ -236,22 +241,128 @@ Headroom at ss 0 C and 0.5 V, from the device tables:
      - 0.519 V
      - vdsat 0.108 V + 0.05 V
 
+Replica boost and precharge
+---------------------------
+
+At START CMP_P moved from VDD to Vota + Vin. The comparator's pair coupled a
+kick onto CMP_N, which recovered with the replica node's time constant C / gm
+(56 to 106 ns), and CMP_P's charge was dumped on MN1's drain. Both were still
+there when a 50 mV input crossed, 58 to 88 ns after START, so the comparator's
+delay after the capacitor crossing was about 2 LSB of time longer at 50 mV than
+at 500 mV (design review, findings 20 and 21).
+
+``size_boost`` (in ``pulden/vtc/size.py``) sizes two parts by rule:
+
+- Fingers. The kick must have decayed by three time constants when the
+  earliest input of the INL range (50 mV) crosses. With one finger at the ramp
+  current the ratio tau / t50 reaches 1.23 at tt 85 C, so three more fingers of
+  MN1's size (4.1 / 2 um) are added on CMP_N, fed with three times the ramp
+  current. Nothing is added on PB.
+- Chain. That current comes from VDD through an EN-gated PMOS (1 / 0.13 um,
+  gate ENB) and a chain of rppd sections, the same poly as the pair's units, so
+  that the chain current follows the ramp current over the resistor corners.
+  The chain's resistance is 3 (VDD - Vota) / (m VDD) times the pair's unit,
+  averaged over the corners. Its tap PRE lies a fixed fraction of VDD - Vota
+  above CMP_N, 50 mV where that difference is greatest, so that the earliest
+  conversion sees almost no step of CMP_P at START. The sizing fails if PRE
+  comes within 30 mV of CMP_N, which must stay clear of the comparator's
+  offset.
+
+The build draws 15 sections of 0.5 / 12.85 um with three bends (410 kohm) and a
+tap section of 0.5 / 9.495 um (20.5 kohm). The precharge switch is the
+smallest NMOS, driven by SW_PRE of the logic, which opens 0.38 to 0.43 ns
+before the comparator input switch closes and closes 0.51 to 0.73 ns after it
+opens (``tests/cases/logic/timing.sp`` on the schematic of commit fce4986).
+
+.. list-table:: Predicted per corner, ``python3 -m pulden build`` on commit fce4986 (``build/vtc/prediction.json``), against an AC run of the extracted vtc_core
+   :header-rows: 1
+
+   * - Corner
+     - Chain current (uA)
+     - PRE above CMP_N (mV)
+     - Replica tau alone (ns)
+     - Replica tau, predicted (ns)
+     - Replica tau, extracted (ns)
+     - 50 mV crossing (ns)
+   * - tt 0 C
+     - 2.23
+     - 45.5
+     - 67.5
+     - 17.3
+     - 18.6
+     - 71.7
+   * - tt 85 C
+     - 2.33
+     - 48.5
+     - 89.2
+     - 21.8
+     - 23.3
+     - 72.8
+   * - ss 0 C
+     - 1.95
+     - 43.8
+     - 80.3
+     - 21.1
+     - 22.3
+     - 86.7
+   * - ss 85 C
+     - 2.05
+     - 46.8
+     - 106.1
+     - 26.6
+     - 28.0
+     - 88.0
+   * - ff 0 C
+     - 2.56
+     - 47.2
+     - 55.6
+     - 13.9
+     - 15.3
+     - 58.1
+   * - ff 85 C
+     - 2.68
+     - 50.0
+     - 73.6
+     - 17.5
+     - 19.1
+     - 59.0
+
+The extracted time constant comes from the 3 dB corner of CMP_N's impedance in
+an AC run of ``vtc_core`` as extracted by ``signoff run signoff/vtc.toml`` on
+commit fce4986, in track with an ideal amplifier holding SREF
+(``tests/cases/replica_tau/replica_tau.py``). It lies 5 to 10% above the
+prediction, which leaves out the wiring on CMP_N. The same runs put PRE 43.7 to
+49.7 mV above CMP_N, and CMP_N 2.0 to 4.7 mV above MN1's drain in track,
+because the chain carries 2.8 to 3.2 times the ramp current into three
+fingers. That offset is the same for every input, so the endpoint INL does not
+see it.
+
+The decoupling capacitor is still sized from the replica node's noise without
+the boost, in ``.noise`` of the schematics. The extra fingers lower that noise
+(48 to 61 uV against 57 to 75 uV, in the review of the fix, integrated from
+1 kHz to 1 GHz on the extracted block), so the figures in
+``build/vtc/prediction.json`` stay on the safe side.
+
 Layout
 ------
 
 ``vtc_isrc`` sits on the left, placed whole, and its ports leave its ring on
-Metal2 to the right. The switch row holds MREP, MN1, MDIO, MLS, MBOT, MSMP, MRN
-and MCN inside a ptap ring, then MRP, MCP and MHOLD in an N-well of their own
-with an ntap. Sources and drains meet in a channel of Metal2 tracks below the
+Metal2 to the right. The switch row holds MRB1 to MRB3, MREP, MN1, MDIO, MLS,
+MBOT, MSMP, MRN, MCN and MPRE inside a ptap ring, then MRP, MCP and MCHAIN in
+an N-well of their own with an ntap. The replica chain lies below the two
+capacitors, heads up, its sections joined head to head on Metal1. A channel
+above the heads brings CHAIN, PRE and CMP_N to three Metal3 rises, which pass
+under the decoupling capacitor, whose lower plate is VSS, and never under
+Cs. Sources and drains meet in a channel of Metal2 tracks below the
 row and the gates in one above it. Three Metal3 columns between the pair and the
 ring join VDD, GATE and CMP_N across the channels and the pair's exits. Cs and
 the replica's capacitor sit below the ring, and each plate reaches its track
 through a tab (TopMetal1 or Metal5), a via stack and a Metal3 column, so nothing
 is routed under Cs. Every port is labelled on metal in the top cell.
 
-From ``signoff run signoff/vtc.toml`` on the same build: the kit's DRC deck
-finds no violation, LVS matches 29 devices and 20 ports, the cell measures
-9,212 um2 and its extracted wiring holds 303 fF.
+From ``signoff run signoff/vtc.toml`` on commit fce4986: the kit's DRC deck
+finds no violation, LVS matches the cell, and the cell still measures 9,212 um2,
+because the chain fills room that lay empty below the capacitors.
 
 Ramp on the extraction
 ----------------------

@@ -549,6 +549,13 @@ def prediction(sizing, limits):
             "cs_nominal_f": devices.cs.capacitance,
             "decoupling_nominal_f": devices.decoupling.capacitance,
             "rppd_area_um2": devices.pair.rppd_area_um2,
+            "boost": {
+                "fingers": devices.boost.count, "finger": devices.boost.finger.spice_params(),
+                "sections": devices.boost.sections, "section": devices.boost.section.spice_params(),
+                "tap": devices.boost.tap.spice_params(),
+                "chain_ohm": devices.boost.sections * devices.boost.section.resistance(),
+                "tap_ohm": devices.boost.tap.resistance(),
+            },
         },
         "checks": [check.as_dict() for check in sizing.checks],
         "misses": [f"{check.name} at {check.corner}: {check.value:.4g} against {check.sense} {check.limit:.4g}"
