@@ -268,8 +268,10 @@ at 500 mV (design review, findings 20 and 21).
   comes within 30 mV of CMP_N, which must stay clear of the comparator's
   offset.
 
-The build draws 15 sections of 0.5 / 12.85 um with three bends (410 kohm) and a
-tap section of 0.5 / 9.495 um (20.5 kohm). The precharge switch is the
+The build draws the chain as one serpentine of 0.5 um rppd with 59 bends of
+12.745 um (410 kohm), and the tap as 0.5 / 9.495 um with three bends
+(20.5 kohm). A chain beyond one serpentine of 99 bends would take several in
+series. The precharge switch is the
 smallest NMOS, driven by SW_PRE of the logic, which opens 0.38 to 0.43 ns
 before the comparator input switch closes and closes 0.51 to 0.73 ns after it
 opens (``tests/cases/logic/timing.sp`` on the schematic of commit fce4986).
@@ -350,7 +352,9 @@ Layout
 Metal2 to the right. The switch row holds MRB1 to MRB3, MREP, MN1, MDIO, MLS,
 MBOT, MSMP, MRN, MCN and MPRE inside a ptap ring, then MRP, MCP and MCHAIN in
 an N-well of their own with an ntap. The replica chain lies below the two
-capacitors, heads up, its sections joined head to head on Metal1. A channel
+capacitors, heads up. The rppd PCell puts the far head of a long serpentine up
+to 0.35 um further out than its first, so a Metal1 bridge as tall as that joins
+it to the tap. A channel
 above the heads brings CHAIN, PRE and CMP_N to three Metal3 rises, which pass
 under the decoupling capacitor, whose lower plate is VSS, and never under
 Cs. Sources and drains meet in a channel of Metal2 tracks below the

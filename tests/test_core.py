@@ -10,7 +10,7 @@ SWITCH_N = Nmos(w=0.3, l=0.13)
 SWITCH_P = Pmos(w=0.3, l=0.13)
 
 
-BOOST = core.BoostDevices(finger=Nmos(w=2.4, l=2.0), count=3, section=Rppd(w=0.5, l=12.85, b=3), sections=15,
+BOOST = core.BoostDevices(finger=Nmos(w=2.4, l=2.0), count=3, chain=Rppd(w=0.5, l=12.745, b=59), sections=1,
                           tap=Rppd(w=0.5, l=9.495, b=3), chain_switch=Pmos(w=1.0, l=0.13), precharge=SWITCH_N)
 
 

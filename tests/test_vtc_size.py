@@ -227,13 +227,21 @@ class BoostTest(unittest.TestCase):
 
     def test_chain_carries_the_fingers_current(self):
         # (VDD / 3) / unit is the ramp current; the chain must carry count times that
-        # from VDD - Vota, so with whole sections its multiple lands near the count.
+        # from VDD - Vota, so its multiple lands at the count.
         devices, figures = size.size_boost(GmTables(), {"hot": boost_corner()}, FINGER, UNIT)
-        total = devices.section.resistance() * devices.sections + devices.tap.resistance()
+        total = devices.chain.resistance() * devices.sections + devices.tap.resistance()
         self.assertAlmostEqual(total, UNIT * 3 * (1.2 - 0.2) / (devices.count * 1.2), delta=0.02 * total)
         self.assertAlmostEqual(figures["hot"]["boost_multiple"], devices.count, delta=0.05 * devices.count)
         self.assertAlmostEqual(figures["hot"]["boost_chain_a"], figures["hot"]["boost_multiple"] * 1e-6,
                                delta=1e-12)
+
+    def test_a_chain_beyond_one_serpentine_takes_several(self):
+        devices, _ = size.size_boost(GmTables(), {"hot": boost_corner()}, FINGER, UNIT * 10)
+        self.assertGreater(devices.sections, 1)
+        self.assertLessEqual(devices.chain.l, size.CHAIN_SEGMENT)
+        self.assertEqual(devices.chain.b % 2, 1)
+        total = devices.chain.resistance() * devices.sections + devices.tap.resistance()
+        self.assertAlmostEqual(total, UNIT * 10 * 3 * (1.2 - 0.2) / (devices.count * 1.2), delta=0.02 * total)
 
     def test_step_is_the_first_input_where_greatest_in_either_order(self):
         high, low = boost_corner(vota=0.15), boost_corner(vota=0.28)

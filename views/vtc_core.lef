@@ -190,22 +190,8 @@ MACRO vtc_core
   OBS
     LAYER Metal1 ;
       RECT 45.505 16.675 45.965 16.975 ;
-      RECT 47.545 16.675 49.355 16.995 ;
-      RECT 50.935 16.675 52.745 16.995 ;
-      RECT 54.325 16.675 56.135 16.995 ;
-      RECT 57.715 16.675 59.525 16.995 ;
-      RECT 61.105 16.675 62.915 16.995 ;
-      RECT 64.495 16.675 66.305 16.995 ;
-      RECT 67.885 16.675 69.695 16.995 ;
-      RECT 71.275 16.675 73.085 16.995 ;
-      RECT 74.665 16.675 76.475 16.995 ;
-      RECT 78.055 16.675 79.865 16.995 ;
-      RECT 81.445 16.675 83.255 16.995 ;
-      RECT 84.835 16.675 86.645 16.995 ;
-      RECT 88.225 16.675 90.035 16.995 ;
-      RECT 91.615 16.675 93.425 16.995 ;
-      RECT 95.005 16.675 96.815 16.995 ;
-      RECT 98.395 16.695 98.855 16.995 ;
+      RECT 89.015 16.695 89.475 16.995 ;
+      RECT 85.575 16.645 87.485 17.445 ;
       RECT 65.905 58.300 66.165 60.245 ;
       RECT 65.890 58.090 66.180 58.300 ;
       RECT 66.415 55.900 66.675 60.245 ;
@@ -387,12 +373,11 @@ MACRO vtc_core
       RECT 0.280 0.320 39.300 1.160 ;
     LAYER Metal2 ;
       RECT 45.585 16.595 45.885 17.095 ;
-      RECT 95.085 16.595 95.385 17.095 ;
-      RECT 96.435 16.595 96.735 17.095 ;
-      RECT 98.475 16.595 98.775 17.095 ;
+      RECT 87.055 16.595 87.355 17.095 ;
+      RECT 89.095 16.595 89.395 17.095 ;
       RECT 45.590 17.445 77.630 17.745 ;
-      RECT 78.540 17.445 96.730 17.745 ;
-      RECT 79.740 18.045 98.770 18.345 ;
+      RECT 78.540 17.445 87.350 17.745 ;
+      RECT 79.740 18.045 89.390 18.345 ;
       RECT 77.340 54.445 85.980 54.745 ;
       RECT 45.840 56.845 97.830 57.145 ;
       RECT 41.840 65.225 60.010 65.525 ;
@@ -429,15 +414,12 @@ MACRO vtc_core
       RECT 45.590 17.495 45.880 17.695 ;
       RECT 45.605 16.945 45.865 17.495 ;
       RECT 45.590 16.745 45.880 16.945 ;
-      RECT 95.090 17.495 95.380 17.695 ;
-      RECT 95.105 16.945 95.365 17.495 ;
-      RECT 95.090 16.745 95.380 16.945 ;
-      RECT 96.440 17.495 96.730 17.695 ;
-      RECT 96.455 16.945 96.715 17.495 ;
-      RECT 96.440 16.745 96.730 16.945 ;
-      RECT 98.480 18.095 98.770 18.295 ;
-      RECT 98.495 16.945 98.755 18.095 ;
-      RECT 98.480 16.745 98.770 16.945 ;
+      RECT 87.060 17.495 87.350 17.695 ;
+      RECT 87.075 16.945 87.335 17.495 ;
+      RECT 87.060 16.745 87.350 16.945 ;
+      RECT 89.100 18.095 89.390 18.295 ;
+      RECT 89.115 16.945 89.375 18.095 ;
+      RECT 89.100 16.745 89.390 16.945 ;
       RECT 77.335 17.495 77.635 54.695 ;
       RECT 65.590 55.195 65.880 55.295 ;
       RECT 65.585 50.945 65.885 55.195 ;

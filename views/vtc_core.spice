@@ -32,21 +32,7 @@ XMRB1 CMP_N CMP_N VSS VSS sg13_lv_nmos w=4.1u l=2u ng=1 m=1
 XMRB2 CMP_N CMP_N VSS VSS sg13_lv_nmos w=4.1u l=2u ng=1 m=1
 XMRB3 CMP_N CMP_N VSS VSS sg13_lv_nmos w=4.1u l=2u ng=1 m=1
 XMCHAIN CHAIN ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XRCH1 CHAIN CHAIN_1 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH2 CHAIN_1 CHAIN_2 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH3 CHAIN_2 CHAIN_3 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH4 CHAIN_3 CHAIN_4 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH5 CHAIN_4 CHAIN_5 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH6 CHAIN_5 CHAIN_6 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH7 CHAIN_6 CHAIN_7 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH8 CHAIN_7 CHAIN_8 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH9 CHAIN_8 CHAIN_9 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH10 CHAIN_9 CHAIN_10 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH11 CHAIN_10 CHAIN_11 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH12 CHAIN_11 CHAIN_12 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH13 CHAIN_12 CHAIN_13 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH14 CHAIN_13 CHAIN_14 VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRCH15 CHAIN_14 PRE VSS rppd w=0.5u l=12.85u b=3 ps=0.18u m=1
-XRTAP PRE CMP_N VSS rppd w=0.5u l=9.495u b=3 ps=0.18u m=1
+XRCH1 CHAIN PRE VSS rppd w=0.5u l=12.74u b=59 ps=0.18u m=1
+XRTAP PRE CMP_N VSS rppd w=0.5u l=9.49u b=3 ps=0.18u m=1
 XMPRE CMP_P SW_PRE PRE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends vtc_core

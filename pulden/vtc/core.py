@@ -21,7 +21,7 @@ class BoostDevices:
     """Replica fingers on CMP_N fed from VDD through an rppd chain, whose tap PRE holds CMP_P before START."""
     finger: Nmos  # MN1's finger, a diode on CMP_N
     count: int
-    section: Rppd  # the VDD side, sections in series from the chain switch to PRE
+    chain: Rppd  # the VDD side, serpentines in series from the chain switch to PRE
     sections: int
     tap: Rppd  # PRE to CMP_N
     chain_switch: Pmos  # ENB high opens the chain
@@ -73,7 +73,7 @@ def boost_instances(boost):
     fingers = [Instance(f"MRB{index}", boost.finger, ("CMP_N", "CMP_N", "VSS", "VSS"))
                for index in range(1, boost.count + 1)]
     nodes = chain_nodes(boost)
-    sections = [Instance(f"RCH{index}", boost.section, (nodes[index - 1], nodes[index], "VSS"))
+    sections = [Instance(f"RCH{index}", boost.chain, (nodes[index - 1], nodes[index], "VSS"))
                 for index in range(1, boost.sections + 1)]
     return (*fingers,
             Instance("MCHAIN", boost.chain_switch, ("CHAIN", "ENB", "VDD", "VDD")),
@@ -108,6 +108,7 @@ CHAIN_GAP = 1.0  # um, from the capacitors' lower edge to the chain's channel
 CHAIN_CHANNEL_GAP = 0.6  # um, from the heads' contact row to the channel
 RESISTOR_HEAD = 0.3  # um, contact row above a mirrored rppd's origin
 RESISTOR_SPACE = 0.85  # poly space between two rppd (Sal.b, Sal.d, Sal.e)
+HEAD_DRIFT = 0.4  # um, how much further out a long serpentine's far head may lie
 
 
 def nmos_row(devices):
@@ -197,31 +198,31 @@ def placement(devices, cell=None):
         _bottom_plate_tab(layout, tabs[bottom_net], plate_top, lower[bottom_net][0])
 
     # REPLICA CHAIN
-    # The sections and the tap lie below the capacitors, heads up, joined head to head
-    # on Metal1. A channel above the heads brings CHAIN, PRE and CMP_N to Metal3 rises
-    # under the decoupling capacitor, whose lower plate is VSS, and never under Cs.
+    # The chain and its tap lie below the capacitors, heads up. The rppd PCell puts a
+    # long serpentine's far head up to 0.35 um further out than its first (at 69
+    # bends), so Metal1 bridges as tall as that join each far head to the next first
+    # head; PRE is taken at the tap's first head. A channel above the heads brings
+    # CHAIN, PRE and CMP_N to Metal3 rises under the decoupling capacitor, whose lower
+    # plate is VSS, and never under Cs.
     boost = devices.boost
     caps_bottom = plate_top - max(devices.cs.l, devices.decoupling.l)
-    resistors = [(f"RCH{index}", boost.section) for index in range(1, boost.sections + 1)] + [("RTAP", boost.tap)]
-    nodes = chain_nodes(boost) + ["CMP_N"]
-    pins, placed, x_resistor = [], [], cs_x
-    for index, (name, device) in enumerate(resistors):
+    resistors = [(f"RCH{index}", boost.chain) for index in range(1, boost.sections + 1)] + [("RTAP", boost.tap)]
+    placed, x_resistor = [], cs_x
+    for name, device in resistors:
         pitch = device.w + device.ps
-        first, last = x_resistor + device.w / 2, x_resistor + device.b * pitch + device.w / 2
-        placed.append((name, device, x_resistor, first, last))
-        for net, x in ((nodes[index], first), (nodes[index + 1], last)):
-            if net in CHAIN_NETS:
-                pins.append((net, x))
+        placed.append((name, device, x_resistor, x_resistor + device.w / 2,
+                       x_resistor + device.b * pitch + device.w / 2))
         x_resistor += (device.b + 1) * pitch - device.ps + RESISTOR_SPACE
+    pins = [("CHAIN", placed[0][3]), ("PRE", placed[-1][3]), ("CMP_N", placed[-1][4])]
     extend = {net: (x, x) for net, x in rises.items()}
     channel_depth = depth([Pin(net, x, None, "Metal3") for net, x in pins], extend)
     heads = snap(caps_bottom - CHAIN_GAP - channel_depth - CHAIN_CHANNEL_GAP - RESISTOR_HEAD)
     chain_tracks, _ = route(layout, [Pin(net, x, heads + RESISTOR_HEAD, "Metal3") for net, x in pins],
                             heads + RESISTOR_HEAD + CHAIN_CHANNEL_GAP, extend, direction=1)
-    for (name, device, x, first, last), following in zip(placed, placed[1:] + [None]):
+    for (name, device, x, _, last), following in zip(placed, placed[1:] + [None]):
         layout.pcell(name, "rppd", device.pcell_params(), x, heads, mirror=True)
-        if following is not None and name != "RTAP":
-            layout.rect("Metal1", last - 0.23, heads + 0.13, following[3] + 0.23, heads + 0.45)
+        if following is not None:
+            layout.rect("Metal1", last - 0.28, heads + 0.10, following[3] + 0.28, heads + HEAD_DRIFT + 0.50)
     chain_bottom = heads - max(device.l + isrc.section_overhang(device) for _, device in resistors)
     for net, x_rise in rises.items():
         y_low, y_high = chain_tracks[net][0], lower[net][0]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from pulden import noise
 from pulden.characterise import CMIM_SIDE_UM, RPPD_B, RPPD_L_UM, RPPD_W_UM
-from pulden.devices import GRID_UM, RPPD_L_MIN_UM as RPPD_L_MIN, CapCmim, DeviceError, Nmos, Pmos, Rppd
+from pulden.devices import GRID_UM, RPPD_B_MAX, RPPD_L_MIN_UM as RPPD_L_MIN, CapCmim, DeviceError, Nmos, Pmos, Rppd
 from pulden.vtc import core, isrc
 from pulden.writers.spice import write_spice
 
@@ -43,7 +43,7 @@ SWITCH_W_STEP = 0.1
 SIZING_ITERATIONS = 12
 GATE_CORNER = "ss_0"  # the gate-line and saturation checks
 CHAIN_SEGMENT = 13.0  # um, longest rppd segment of the replica chain, the room under the capacitors
-CHAIN_BENDS = 3  # both ends of a chain section on one side
+CHAIN_BENDS = 3  # fewest bends of a chain section, odd so that both ends lie on one side
 CHAIN_SWITCH = Pmos(w=1.0, l=0.13)
 
 
@@ -398,15 +398,11 @@ def size_boost(tables, corners, finger, unit_resistance, targets=Targets()):
     wanted = sum(unit_resistance * 3 * (entry["vdd_v"] - entry["vota_v"]) / (count * entry["vdd_v"])
                  for entry in corners.values()) / len(corners)
     fraction = targets.first_input / max(entry["vdd_v"] - entry["vota_v"] for entry in corners.values())
-    longest = Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=CHAIN_BENDS).resistance()
+    longest = Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=RPPD_B_MAX - 1 + RPPD_B_MAX % 2).resistance()
     sections = math.ceil(wanted * (1 - fraction) / longest)
-    section = _chain_section(wanted * (1 - fraction) / sections)
-    tap_resistance = section.resistance() * sections * fraction / (1 - fraction)
-    bends = CHAIN_BENDS
-    while Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=bends).resistance() < tap_resistance:
-        bends += 2
-    tap = _chain_section(tap_resistance, bends)
-    total = section.resistance() * sections + tap.resistance()
+    chain = _chain_section(wanted * (1 - fraction) / sections)
+    tap = _chain_section(chain.resistance() * sections * fraction / (1 - fraction))
+    total = chain.resistance() * sections + tap.resistance()
 
     # PREDICTION
     figures = {}
@@ -425,13 +421,22 @@ def size_boost(tables, corners, finger, unit_resistance, targets=Targets()):
     if least < targets.precharge_floor:
         raise SizingError(f"PRE lies {least * 1e3:.1f} mV above CMP_N at one corner, less than "
                           f"{targets.precharge_floor * 1e3:g} mV")
-    devices = core.BoostDevices(finger=finger, count=count, section=section, sections=sections, tap=tap,
+    devices = core.BoostDevices(finger=finger, count=count, chain=chain, sections=sections, tap=tap,
                                 chain_switch=CHAIN_SWITCH, precharge=Nmos(w=SWITCH_W, l=SWITCH_L))
     return devices, figures
 
 
-def _chain_section(resistance, bends=CHAIN_BENDS):
-    """rppd section of the replica chain with about the given nominal resistance; the model is linear in l."""
+def _chain_section(resistance):
+    """A serpentine rppd of about the given nominal resistance, with segments no longer than CHAIN_SEGMENT.
+
+    Its bend count is odd, so that both ends lie on one side, and the smallest that
+    reaches the resistance; the segment length is then solved, the model being linear in l.
+    """
+    bends = CHAIN_BENDS
+    while Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=bends).resistance() < resistance:
+        bends += 2
+        if bends > RPPD_B_MAX:
+            raise SizingError(f"a chain of {resistance / 1e3:.1f} kohm needs more than {RPPD_B_MAX} bends")
     short = Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT / 2, b=bends).resistance()
     long = Rppd(w=RPPD_W_UM, l=CHAIN_SEGMENT, b=bends).resistance()
     length = CHAIN_SEGMENT / 2 + (resistance - short) / (long - short) * CHAIN_SEGMENT / 2
@@ -551,9 +556,9 @@ def prediction(sizing, limits):
             "rppd_area_um2": devices.pair.rppd_area_um2,
             "boost": {
                 "fingers": devices.boost.count, "finger": devices.boost.finger.spice_params(),
-                "sections": devices.boost.sections, "section": devices.boost.section.spice_params(),
+                "chain": devices.boost.chain.spice_params(), "sections": devices.boost.sections,
                 "tap": devices.boost.tap.spice_params(),
-                "chain_ohm": devices.boost.sections * devices.boost.section.resistance(),
+                "chain_ohm": devices.boost.chain.resistance() * devices.boost.sections,
                 "tap_ohm": devices.boost.tap.resistance(),
             },
         },
