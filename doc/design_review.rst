@@ -71,10 +71,10 @@ Findings
        rises before the true crossing (row cmp_early), and the first stage's
        time constant is 9.4 ns at ff 0 C (row cmp_time_constant, 10 ns). The
        transfer bench on the extracted ``vtc`` at six corners (commit
-       fce4986): an edge comes 36.6 to 59.0 ns after START at 0 V and 40.1 to
+       815765d): an edge comes 36.6 to 59.1 ns after START at 0 V and 40.1 to
        64.5 ns at 5 mV (rows transfer_edge_zero and transfer_edge_five,
        100 ns), and no OUT rises before START in any slot. Its inl row gives
-       0.013 to 0.237 LSB.
+       0.009 to 0.232 LSB.
    * - 4\. CI time with noise faults
      - The quarter_cs and noise_factor_two faults each run the noise bench
        again, and that bench holds over 70% of the bench time. Three noise
@@ -135,7 +135,7 @@ Findings
        Cs.
      - The area row on ``vtc``: 214.28 x 88.97 um, 19,063 um2 against
        20,000 um2, with Cs at 729 um2 and the pair's rppd at 1,928 um2
-       (``build/vtc/layout.json`` and signoff lvs on commit fce4986).
+       (``build/vtc/layout.json`` and signoff lvs on commit 815765d).
    * - 9\. A missed design target aborts the quarter-capacitor fault
      - The quarter_cs patch in ``size_vtc`` makes Pulden's own noise check
        fail. If that miss stops the build, the sign-off counts the fault as
@@ -216,7 +216,7 @@ Findings
        corners, which judges core_inl and prints the stored capacitor voltage
        after the level shift. ``vtc_cmp`` has only gates on CMP_P (51 to
        57 fF at balance). The inl row of the transfer bench on ``vtc`` comes to
-       0.013 to 0.237 LSB (commit fce4986).
+       0.009 to 0.232 LSB (commit 815765d).
    * - 15\. No headroom for the reference at ss 0 C
      - With SREF at VDD/2 the drawn pair needs its gate line at 0.09 V at
        ss 0 C, below where an amplifier output stops. The current falls to 76
@@ -296,9 +296,9 @@ Findings
      - Three more fingers of MN1's size on CMP_N, fed from VDD through an rppd
        chain gated by ENB, nothing on PB, sized so that the replica's kick has
        decayed by three time constants at the earliest crossing (change K).
-     - Rows cmp_delay_spread (-0.022 to -0.003 LSB), inl (0.013 to 0.237 LSB)
+     - Rows cmp_delay_spread (-0.014 to -0.002 LSB), inl (0.009 to 0.232 LSB)
        and ref_settle (0.33 to 0.46 us) at six corners on the extracted
-       ``vtc``, ``signoff run`` on commit fce4986.
+       ``vtc``, ``signoff run`` on commit 815765d.
    * - 21\. What remains after a kick-free CMP_N comes from MN1's loop
      - With CMP_N ideal the delay spread is still 0.15 to 0.45 LSB, from
        CMP_P's charge dumped on MN1's drain at START.
@@ -308,7 +308,7 @@ Findings
        transfer bench prints the gate node at the 50 mV crossing and the
        comparator's delay spread as an own row.
      - Row cmp_delay_spread and the printed gate node (157.2 to 285.7 mV at the
-       50 mV crossing), transfer bench at six corners on commit fce4986.
+       50 mV crossing), transfer bench at six corners on commit 815765d.
    * - 22\. The area table was stale
      - The drawn cells total 16,231 um2 without logic, and the tightest
        placement of the outlines leaves about 2,900 um2 for logic, spacing and
@@ -317,7 +317,7 @@ Findings
      - The area table is rebuilt from the drawn outlines, and the cells may be
        re-packed at the top level.
      - The area row on ``vtc``: 19,063 um2 with the logic (1,265 um2), its
-       wiring, spacing and the replica chain (commit fce4986), 937 um2 under
+       wiring, spacing and the replica chain (commit 815765d), 937 um2 under
        the row.
    * - 23\. A channel's EN does not control a shared pair
      - A follower with EN low beside an awake leader still draws both branch
@@ -508,7 +508,7 @@ finding.
        through an NMOS switch (SW_PRE) outside the ramp. The sizing rules and
        figures are in the notes of ``vtc_core``, section Replica boost and
        precharge. The review below set the tap to 50 mV where it is highest.
-     - Rows cmp_delay_spread and inl at six corners (commit fce4986); the
+     - Rows cmp_delay_spread and inl at six corners (commit 815765d); the
        extracted replica time constant against the prediction (notes of
        ``vtc_core``); ``tests/test_vtc_size.py`` (the finger count against a
        hand value and one step past it, the tap at the greatest corner in
@@ -550,7 +550,7 @@ was committed. These are the results.
        above CMP_N in every case.
      - None
      - The rows transfer_edge_zero and transfer_edge_five hold it (36.6 to
-       64.5 ns on commit fce4986).
+       64.5 ns on commit 815765d).
    * - The precharge switch
      - It opens 1.23 to 1.38 ns before the ramp switch closes and closes 0.87
        to 1.47 ns after it opens, in the reviewer's netlist, where an added

@@ -9,7 +9,7 @@ SMP takes the sample, and the level shift stacks Cs on MN1. The rising edge of
 START opens MN1's diode and starts the ramp, and OUT rises at the first
 comparator crossing after it. The time from START to OUT is proportional to
 VIN, 1.46 ns per millivolt at tt 85 C (the endpoint slope of the transfer
-bench on commit fce4986). OUT stays high until SMP rises again or EN falls.
+bench on commit 815765d). OUT stays high until SMP rises again or EN falls.
 
 Pulden writes the schematic of ``vtc`` as one flat subcircuit of kit devices.
 The core keeps its own net and device names (TOP, BOT, GATE, DRAIN, CMP_P,
@@ -206,7 +206,7 @@ ports face the core.
 - The logic's ptap strip takes VSS from the VSS column, and its ntap strip
   takes VDD from the core's VDD bus, because SREF and PB run over the strip.
 
-.. list-table:: Outline, from ``python3 -m pulden build`` on commit fce4986 (``build/vtc/layout.json``)
+.. list-table:: Outline, from ``python3 -m pulden build`` on commit 815765d (``build/vtc/layout.json``)
    :header-rows: 1
    :widths: 60 40
 
@@ -269,7 +269,7 @@ lies between 0.2 and 1.0 V at the operating point.
 Figures per corner
 ------------------
 
-``signoff run signoff/vtc.toml`` on commit fce4986, on the extracted netlist
+``signoff run signoff/vtc.toml`` on commit 815765d, on the extracted netlist
 (transfer and supply benches).
 
 .. list-table::
@@ -284,33 +284,33 @@ Figures per corner
      - ff 0 C
      - ff 85 C
    * - endpoint INL (LSB), row inl 1
-     - 0.020
-     - 0.013
-     - 0.237
-     - 0.071
-     - 0.017
-     - 0.025
+     - 0.015
+     - 0.012
+     - 0.232
+     - 0.066
+     - 0.009
+     - 0.024
    * - input of the largest INL error (mV)
-     - 387
-     - 223
-     - 450
+     - 311
+     - 59
      - 437
-     - 475
-     - 135
+     - 399
+     - 286
+     - 223
    * - delay at 50 mV minus at 500 mV (LSB), row cmp_delay_spread 0.25
-     - -0.003
-     - -0.018
      - -0.011
-     - -0.016
-     - -0.008
-     - -0.022
+     - -0.007
+     - -0.002
+     - -0.012
+     - -0.010
+     - -0.014
    * - comparator delay after the crossing at 50 / 500 mV (ns)
-     - 36.53 / 36.53
-     - 44.44 / 44.47
-     - 41.77 / 41.79
-     - 51.05 / 51.08
-     - 31.69 / 31.70
-     - 39.67 / 39.69
+     - 36.51 / 36.52
+     - 44.45 / 44.46
+     - 41.79 / 41.79
+     - 51.08 / 51.10
+     - 31.66 / 31.67
+     - 39.64 / 39.66
    * - gate node at the 50 mV crossing (mV)
      - 249.7
      - 189.1
@@ -342,19 +342,19 @@ Figures per corner
    * - offset, the endpoint line at 0 V (ns)
      - 33.6
      - 43.0
-     - 37.7
+     - 37.8
      - 48.6
      - 29.8
      - 39.1
    * - START to OUT at 0 V (ns)
      - 41.6
      - 52.6
-     - 47.2
-     - 59.0
+     - 47.3
+     - 59.1
      - 36.6
      - 47.5
    * - START to OUT at 5 mV (ns)
-     - 45.9
+     - 46.0
      - 56.7
      - 52.6
      - 64.5
@@ -369,11 +369,11 @@ Figures per corner
      - 24.4
 
 With the replica boost and the precharge (design review, change K) the
-comparator's delay no longer depends on the input: the spread is within 0.022
+comparator's delay no longer depends on the input: the spread is within 0.014
 LSB at every corner, against +2.07 LSB at ff 85 C as first drawn (transfer
 bench at ff 85 C on the tree of commit 908943e with the new prints). The INL
 meets the design target of 0.5 LSB everywhere. At ss 0 C its error peaks near
-full scale (450 mV) while the delay stays flat, so it comes from the ramp itself
+full scale (437 mV) while the delay stays flat, so it comes from the ramp itself
 near the top of the range, not from the comparator. The core's own capacitor
 crossing gives 0.008 to 0.042 LSB in core_ramp, whose 13 conversions stop at
 500 mV, and we have not followed the ss 0 C figure further.
@@ -397,10 +397,10 @@ Budgets
      - Drawn
    * - active supply, worst corner
      - 33.5 uA in the plan's table, of it 5 uA for the fix of the kick, against the 50 uA row
-     - 27.8 uA at ff 0 C, of it 2.56 uA in the replica chain (supply bench and ``build/vtc/prediction.json`` on commit fce4986)
+     - 27.8 uA at ff 0 C, of it 2.56 uA in the replica chain (supply bench and ``build/vtc/prediction.json`` on commit 815765d)
    * - comparator's share of the edge noise
      - 125 uV
-     - 98.3 uV of the comparator at ff 85 C (cmp_noise row, commit fce4986) and 61.0 uV of the replica node at ff 85 C (``.noise`` of the extracted block with the boost, review of change K), 115.7 uV together
+     - 98.3 uV of the comparator at ff 85 C (cmp_noise row, commit 815765d) and 61.0 uV of the replica node at ff 85 C (``.noise`` of the extracted block with the boost, review of change K), 115.7 uV together
    * - area
      - 20,000 um2 (row area)
-     - 19,063 um2 (commit fce4986)
+     - 19,063 um2 (commit 815765d)

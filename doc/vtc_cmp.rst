@@ -113,7 +113,7 @@ Benches
 -------
 
 Both benches run on the extracted netlist at every corner. The cmp_delay figures
-below are from ``signoff run signoff/vtc.toml`` on commit fce4986 and the
+below are from ``signoff run signoff/vtc.toml`` on commit fce4986 (815765d gives the same) and the
 cmp_noise_hold figures from the run on commit fc90197
 (``build/signoff/vtc/spec/cmp_delay`` and ``cmp_noise_hold``).
 

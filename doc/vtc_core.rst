@@ -271,12 +271,16 @@ at 500 mV (design review, findings 20 and 21).
 The build draws the chain as one serpentine of 0.5 um rppd with 59 bends of
 12.745 um (410 kohm), and the tap as 0.5 / 9.495 um with three bends
 (20.5 kohm). A chain beyond one serpentine of 99 bends would take several in
-series. The precharge switch is the
+series. As first drawn (commit fce4986), fifteen sections of three bends
+brought 14 joints with 108 extracted coupling capacitors into the transient
+benches. The hold bench's current deck of noise_hold at tt 85 C then took
+281 s, against 206 s with the joints merged into one serpentine and 161 s
+before the fix (each run alone on one core). The precharge switch is the
 smallest NMOS, driven by SW_PRE of the logic, which opens 0.38 to 0.43 ns
 before the comparator input switch closes and closes 0.51 to 0.73 ns after it
-opens (``tests/cases/logic/timing.sp`` on the schematic of commit fce4986).
+opens (``tests/cases/logic/timing.sp`` on the schematic of commit fce4986, whose logic commit 815765d keeps).
 
-.. list-table:: Predicted per corner, ``python3 -m pulden build`` on commit fce4986 (``build/vtc/prediction.json``), against an AC run of the extracted vtc_core
+.. list-table:: Predicted per corner, ``python3 -m pulden build`` on commit 815765d (``build/vtc/prediction.json``), against an AC run of the extracted vtc_core
    :header-rows: 1
 
    * - Corner
@@ -291,32 +295,32 @@ opens (``tests/cases/logic/timing.sp`` on the schematic of commit fce4986).
      - 45.5
      - 67.5
      - 17.3
-     - 18.6
+     - 18.7
      - 71.7
    * - tt 85 C
      - 2.33
      - 48.5
      - 89.2
      - 21.8
-     - 23.3
+     - 23.5
      - 72.8
    * - ss 0 C
      - 1.95
      - 43.8
      - 80.3
      - 21.1
-     - 22.3
+     - 22.4
      - 86.7
    * - ss 85 C
      - 2.05
      - 46.8
      - 106.1
      - 26.6
-     - 28.0
+     - 28.1
      - 88.0
    * - ff 0 C
      - 2.56
-     - 47.2
+     - 47.1
      - 55.6
      - 13.9
      - 15.3
@@ -326,14 +330,14 @@ opens (``tests/cases/logic/timing.sp`` on the schematic of commit fce4986).
      - 50.0
      - 73.6
      - 17.5
-     - 19.1
+     - 19.2
      - 59.0
 
 The extracted time constant comes from the 3 dB corner of CMP_N's impedance in
 an AC run of ``vtc_core`` as extracted by ``signoff run signoff/vtc.toml`` on
-commit fce4986, in track with an ideal amplifier holding SREF
-(``tests/cases/replica_tau/replica_tau.py``). It lies 5 to 10% above the
-prediction, which leaves out the wiring on CMP_N. The same runs put PRE 43.7 to
+commit 815765d, in track with an ideal amplifier holding SREF
+(``tests/cases/replica_tau/replica_tau.py``). It lies 6 to 11% above the
+prediction, which leaves out the wiring on CMP_N. The same runs put PRE 43.6 to
 49.7 mV above CMP_N, and CMP_N 2.0 to 4.7 mV above MN1's drain in track,
 because the chain carries 2.8 to 3.2 times the ramp current into three
 fingers. That offset is the same for every input, so the endpoint INL does not
@@ -364,7 +368,7 @@ the replica's capacitor sit below the ring, and each plate reaches its track
 through a tab (TopMetal1 or Metal5), a via stack and a Metal3 column, so nothing
 is routed under Cs. Every port is labelled on metal in the top cell.
 
-From ``signoff run signoff/vtc.toml`` on commit fce4986: the kit's DRC deck
+From ``signoff run signoff/vtc.toml`` on commit 815765d: the kit's DRC deck
 finds no violation, LVS matches the cell, and the cell still measures 9,212 um2,
 because the chain fills room that lay empty below the capacitors.
 
