@@ -273,9 +273,10 @@ The build draws the chain as one serpentine of 0.5 um rppd with 59 bends of
 (20.5 kohm). A chain beyond one serpentine of 99 bends would take several in
 series. As first drawn (commit fce4986), fifteen sections of three bends
 brought 14 joints with 108 extracted coupling capacitors into the transient
-benches. The hold bench's current deck of noise_hold at tt 85 C then took
-281 s, against 206 s with the joints merged into one serpentine and 161 s
-before the fix (each run alone on one core). The precharge switch is the
+benches. The current deck of noise_hold at tt 85 C then took 281 s, against
+206 s with that netlist edited to merge the sections into one serpentine and
+drop the joints' capacitors, and 161 s before the fix (each run on a core of
+its own). The precharge switch is the
 smallest NMOS, driven by SW_PRE of the logic, which opens 0.38 to 0.43 ns
 before the comparator input switch closes and closes 0.51 to 0.73 ns after it
 opens (``tests/cases/logic/timing.sp`` on the schematic of commit fce4986, whose logic commit 815765d keeps).
