@@ -4,8 +4,8 @@
 * Four conversions at the two ends of the ramp row, 0.5 and 1.0 us full scale:
 * 50 and 500 mV at the slow slope, then at the fast one. Before each START
 * CMP_P waits 50 mV above Vota, as the core's precharge holds it, then it is
-* released to Vota + Vin within 2 ns and falls through Vota and 150 ns past it. EN is low for the first 100 ns and again
-* from 200 ns after the last conversion.
+* released to Vota + Vin within 2 ns and falls through Vota and 150 ns past it.
+* EN is low for the first 100 ns and again from 200 ns after the last conversion.
 .param slow=0.5e6 fast=1.0e6
 .param small=50m large=500m
 .param past=150n hold=300n edge=2n

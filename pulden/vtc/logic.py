@@ -94,7 +94,7 @@ def schematic(devices=LogicDevices()):
 
         # ramp: SW_DIO and SW_PRE open before SW_RAMP closes, and close after it opens
         # SW_DIO waits for SW_RAMPB, so that the PMOS half of the ramp switch is off too.
-        # SW_PRE, the comparator's precharge of CMP_P, follows SW_DIO by two fast
+        # SW_PRE, the core's precharge of CMP_P, follows SW_DIO by two fast
         # gates and SW_RAMP by a slow one.
         *nor(d, "RAMP", ("ARMB", "DONE"), "RAMP"),
         *inverter(d, "RAMPB", "RAMP", "RAMPB"),
