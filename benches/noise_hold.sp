@@ -2,8 +2,8 @@
 
 * DEVICES UNDER TEST
 * Track with the diode switch closed, so the gate node sits at Vota. The post
-* script, python3 -m pulden.hold, runs .noise and the hold transients on the same
-* extracted cells.
+* script, python3 -m pulden.bench.noise_hold, runs .noise and the hold
+* transients on the same extracted cells.
 VVDD vdd 0 {vdd}
 VHI hi 0 {vdd}
 VLO lo 0 0

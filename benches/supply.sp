@@ -1,5 +1,5 @@
 * supply: mean supply current of vtc over a conversion cycle, and its logic levels with EN low
-* Written by python3 -m pulden.decks; edit the generator, not this file.
+* Written by python3 -m pulden.bench.decks; edit the generator, not this file.
 
 * TIMING
 * EN rises at 100 ns, and 3 conversion cycles of 2 us follow from there, all at 500 mV.

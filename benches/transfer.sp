@@ -1,5 +1,5 @@
 * transfer: START to OUT of vtc against the input, 46 conversions from 50 to 500 mV and two edge checks
-* Written by python3 -m pulden.decks; edit the generator, not this file.
+* Written by python3 -m pulden.bench.decks; edit the generator, not this file.
 
 * TIMING
 * One slot for each input level. SMP rises at the slot's start and clears OUT,

@@ -112,9 +112,9 @@ Findings
      - ``tests/test_overlay.py`` shows that twice the variance of the
        current-source term moves the predicted slope term by 41%, more than
        25% plus three standard errors at 200 realisations. The prediction
-       (``pulden.hold.predicted_terms``) is built. noise_prediction and the
-       noise_factor_two fault wait for the noise bench, open in the pending
-       list.
+       (``pulden.vtc.noise_prediction.predicted_terms``) is built.
+       noise_prediction and the noise_factor_two fault wait for the noise
+       bench, open in the pending list.
    * - 7\. Start-up prediction blind to the settling model
      - With START fixed at 0.70 us, prediction and simulation both come to
        START plus ramp plus comparator delay whenever the first conversion is
@@ -475,7 +475,7 @@ finding.
        ``vtc_core``). The post script takes its model lines from the
        specification's corner of that name when the header file is missing,
        and fails unless its temperature and supply match SIGNOFF_TEMP and
-       SIGNOFF_VDD (``pulden.measure.model_header``).
+       SIGNOFF_VDD (``pulden.bench.common.model_header``).
      - The noise_hold rows at six corners, and ``tests/test_measure.py``
        (a header file present, a corner's own lines, another temperature or
        supply, an unknown corner).

@@ -237,7 +237,7 @@ The transfer bench converts 46 inputs from 50 to 500 mV in one transient (50
 to 60 mV in 1 mV steps, then 35 steps of 12.57 mV), after one warm-up conversion
 at 500 mV, and then checks an edge at 0 V and at 5 mV. Each slot tracks for
 0.25 us, holds for 0.1 us, and leaves 1.15 x VIN / 0.5 V x 1 us + 0.15 us after
-START. The deck is written by ``python3 -m pulden.decks``. The post script
+START. The deck is written by ``python3 -m pulden.bench.decks``. The post script
 takes the endpoint INL of START to OUT against VIN at 9 bits, with the LSB of
 time set by the endpoint line. It fails the run if any conversion has no START
 or no OUT edge, or OUT is high before START. For each conversion the deck

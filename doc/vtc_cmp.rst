@@ -132,7 +132,7 @@ holds it, is released to Vota + Vin within 2 ns at START and then falls at the s
 through Vota and 150 ns past it. The slopes are 0.5 and 1 mV/ns, the ends of the
 ramp row (1.0 and 0.5 us full scale), for Vin of 50 and 500 mV. EN is low for
 the first 100 ns and again at the end. A DC sweep of CMP_P gives the offset. The
-post script ``python3 -m pulden.cmp_measure cmp_delay`` reads the waveforms.
+post script ``python3 -m pulden.bench.cmp_delay`` reads the waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ the unit tests.
 cmp_noise_hold
 ~~~~~~~~~~~~~~
 
-The command bench ``python3 -m pulden.cmp_noise`` runs at each corner:
+The command bench ``python3 -m pulden.bench.cmp_noise_hold`` runs at each corner:
 
 - Vota of the corner from ``build/vtc/prediction.json``, and the trip point
   from a DC sweep of CMP_P;

@@ -471,12 +471,12 @@ Noise overlay
 ngspice adds no device noise to a transient, so the noise benches add Pulden's
 overlay: one ``trnoise`` source for each noise source that the sizing names,
 written afresh at every corner from ``.noise`` of the netlist under test.
-``pulden.hold.densities`` runs ``.noise`` at one operating point, with
-``vtc_ref`` holding SREF. The core tracks a full-scale input, the gate node is
-held at the corner's Vota (from an operating point in track with the diode
-closed) and MN1's drain at Vota + 0.25 V. Each density is fitted with a white
-and a 1/f term from 1 kHz to 3/T_ramp (``pulden.noise.fit_density``, least
-squares in relative error).
+``pulden.vtc.noise_prediction.densities`` runs ``.noise`` at one operating
+point, with ``vtc_ref`` holding SREF. The core tracks a full-scale input, the
+gate node is held at the corner's Vota (from an operating point in track with
+the diode closed) and MN1's drain at Vota + 0.25 V. Each density is fitted with
+a white and a 1/f term from 1 kHz to 3/T_ramp (``pulden.noise.fit_density``,
+least squares in relative error).
 
 The two current sources keep their fitted 1/f term, and their white term is then
 set so that the full-scale window, with 200 realisations 2 us apart as in the
@@ -517,7 +517,8 @@ variance at a tenth of R Cs and 1% of a window's variance at T_ramp / 25.
 The hold bench ``noise_hold`` checks each source alone against its ``.noise``
 density at every corner, on the extracted ``vtc_core`` and ``vtc_ref``. It is a
 deck that instantiates both cells, so that signoff extracts both, and its post
-script ``python3 -m pulden.hold`` runs ``.noise`` and the transients on them.
+script ``python3 -m pulden.bench.noise_hold`` runs ``.noise`` and the transients
+on them.
 The Cs voltage is read at 1000 instants three time constants apart in track.
 Each current is integrated on a capacitor equal to Cs over the full-scale ramp,
 after a reset, in 2500 windows back to back. The expected spread is the

@@ -116,7 +116,7 @@ as extracted. A command bench receives only the cell it names. The deck runs, in
 * the start-up, EN rising at 50 ns from an operating point with EN low;
 * an operating point with EN low, for the current of both cells.
 
-``python3 -m pulden.ref_measure ref_settle`` reads the bench's files and prints
+``python3 -m pulden.bench.ref_settle`` reads the bench's files and prints
 settling_us, phase_margin_deg, floor_margin_v and prediction_error_pct. Six
 corners take 8 s on two cores.
 

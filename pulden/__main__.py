@@ -9,9 +9,9 @@ from pulden.circuit import CircuitError
 from pulden.corners import LIMITS, CornerError, read_corners
 from pulden.devices import DeviceError
 from pulden.ngspice import SimulationError, models_folder, spiceinit
-from pulden.hold import HoldError, predict_noise
 from pulden.noise import NoiseError
 from pulden.vtc import cmp, core, isrc, logic, ref, top
+from pulden.vtc.noise_prediction import HoldError, predict_noise
 from pulden.vtc.size import SizingError, prediction, replica_noise_runner, size_vtc, source_noise_runner
 from pulden.writers.files import OutputError, Staging, replace_atomically
 from pulden.writers.gds import LayoutToolError, kit_klayout_folder, write_gds

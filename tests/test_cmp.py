@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy
 
-from pulden import cmp_measure, cmp_noise
+from pulden.bench import cmp_delay, cmp_noise_hold, common
+from pulden.bench.common import MeasureError
 from pulden.circuit import flatten
-from pulden.cmp_measure import MeasureError
 from pulden.noise import Fit
 from pulden.vtc import cmp
 
@@ -141,7 +141,7 @@ def synthetic(tau=10e-9, early=None, vota=0.2, shift_input=0.0, slope_scale=1.0,
     """Waveforms of the deck's four conversions; CROSSED rises through an RC of tau after each crossing."""
     step = 0.1e-9
     starts = [600e-9, 1300e-9, 2700e-9, 3300e-9]
-    cases = list(cmp_measure.CONVERSIONS)
+    cases = list(cmp_delay.CONVERSIONS)
     taus = [tau] * 4 if order is None else order
     stop = 4300e-9
     time = numpy.arange(0, stop, step)
@@ -167,22 +167,22 @@ def synthetic(tau=10e-9, early=None, vota=0.2, shift_input=0.0, slope_scale=1.0,
 
 
 def write_tran(folder, time, waves):
-    rows = numpy.column_stack([column for name in cmp_measure.TRAN_COLUMNS for column in (time, waves[name])])
-    numpy.savetxt(Path(folder) / cmp_measure.TRAN, rows)
+    rows = numpy.column_stack([column for name in cmp_delay.TRAN_COLUMNS for column in (time, waves[name])])
+    numpy.savetxt(Path(folder) / cmp_delay.TRAN, rows)
 
 
 def write_sweep(folder, offset=-0.8e-3):
     inputs = numpy.linspace(-0.02, 0.02, 401)
     crossed = VDD / (1 + numpy.exp((inputs - offset) / 0.2e-3))
     rows = numpy.column_stack([inputs, inputs + 0.2, inputs, numpy.full_like(inputs, 0.2), inputs, crossed])
-    numpy.savetxt(Path(folder) / cmp_measure.OFFSET, rows)
+    numpy.savetxt(Path(folder) / cmp_delay.OFFSET, rows)
 
 
 class DelayTest(unittest.TestCase):
     def test_rc_step_against_hand_value(self):
         # An output charging through an RC of 10 ns passes VDD/2 after tau ln 2 = 6.931 ns.
         time, waves = synthetic(tau=10e-9)
-        found = cmp_measure.match(cmp_measure.conversions(time, waves, VDD))
+        found = cmp_delay.match(cmp_delay.conversions(time, waves, VDD))
         for conversion in found:
             self.assertAlmostEqual(conversion.delay, 10e-9 * math.log(2), delta=0.05e-9)
             self.assertEqual(conversion.early, 0.0)
@@ -190,36 +190,36 @@ class DelayTest(unittest.TestCase):
 
     def test_early_rise_is_reported(self):
         time, waves = synthetic(early=(20e-9, 30e-9))
-        found = cmp_measure.conversions(time, waves, VDD)
+        found = cmp_delay.conversions(time, waves, VDD)
         self.assertAlmostEqual(found[0].early, 100e-9 - 20e-9, delta=0.2e-9)
 
     def test_no_rise_fails(self):
         time, waves = synthetic()
         waves["crossed"] = numpy.zeros_like(time)
         with self.assertRaises(MeasureError):
-            cmp_measure.conversions(time, waves, VDD)
+            cmp_delay.conversions(time, waves, VDD)
 
     def test_input_just_past_its_tolerance_fails(self):
-        inside = cmp_measure.INPUT_TOLERANCE * 0.9
+        inside = cmp_delay.INPUT_TOLERANCE * 0.9
         time, waves = synthetic(shift_input=inside)
-        cmp_measure.match(cmp_measure.conversions(time, waves, VDD))
-        time, waves = synthetic(shift_input=cmp_measure.INPUT_TOLERANCE * 1.1)
+        cmp_delay.match(cmp_delay.conversions(time, waves, VDD))
+        time, waves = synthetic(shift_input=cmp_delay.INPUT_TOLERANCE * 1.1)
         with self.assertRaises(MeasureError):
-            cmp_measure.match(cmp_measure.conversions(time, waves, VDD))
+            cmp_delay.match(cmp_delay.conversions(time, waves, VDD))
 
     def test_slope_just_past_its_tolerance_fails(self):
-        time, waves = synthetic(slope_scale=1 + cmp_measure.SLOPE_TOLERANCE * 0.9)
-        cmp_measure.match(cmp_measure.conversions(time, waves, VDD))
-        time, waves = synthetic(slope_scale=1 + cmp_measure.SLOPE_TOLERANCE * 1.1)
+        time, waves = synthetic(slope_scale=1 + cmp_delay.SLOPE_TOLERANCE * 0.9)
+        cmp_delay.match(cmp_delay.conversions(time, waves, VDD))
+        time, waves = synthetic(slope_scale=1 + cmp_delay.SLOPE_TOLERANCE * 1.1)
         with self.assertRaises(MeasureError):
-            cmp_measure.match(cmp_measure.conversions(time, waves, VDD))
+            cmp_delay.match(cmp_delay.conversions(time, waves, VDD))
 
     def test_worst_delay_in_either_order(self):
         for taus in ([10e-9, 20e-9, 10e-9, 10e-9], [10e-9, 10e-9, 10e-9, 20e-9]):
             with tempfile.TemporaryDirectory() as folder:
                 write_tran(folder, *synthetic(order=taus))
                 write_sweep(folder)
-                figures = cmp_measure.cmp_delay(folder, VDD)
+                figures = cmp_delay.cmp_delay(folder, VDD)
             self.assertAlmostEqual(figures["delay_ns"], 20 * math.log(2), delta=0.05)
             self.assertAlmostEqual(figures["delay_difference_ns"], 10 * math.log(2), delta=0.05)
 
@@ -227,7 +227,7 @@ class DelayTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_tran(folder, *synthetic())
             write_sweep(folder)
-            figures = cmp_measure.cmp_delay(folder, VDD)
+            figures = cmp_delay.cmp_delay(folder, VDD)
         self.assertAlmostEqual(figures["offset_signed_mv"], -0.8, delta=0.01)
         self.assertAlmostEqual(figures["current_ua"], 15.0, places=6)
         self.assertAlmostEqual(figures["off_na"], 5.0, places=6)
@@ -236,25 +236,25 @@ class DelayTest(unittest.TestCase):
     def test_missing_or_garbled_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(MeasureError):
-                cmp_measure.cmp_delay(folder, VDD)
+                cmp_delay.cmp_delay(folder, VDD)
             write_tran(folder, *synthetic())
             with self.assertRaises(MeasureError):
-                cmp_measure.cmp_delay(folder, VDD)
-            (Path(folder) / cmp_measure.OFFSET).write_text(" 0 1 0 x\n")
+                cmp_delay.cmp_delay(folder, VDD)
+            (Path(folder) / cmp_delay.OFFSET).write_text(" 0 1 0 x\n")
             with self.assertRaises(MeasureError):
-                cmp_measure.cmp_delay(folder, VDD)
+                cmp_delay.cmp_delay(folder, VDD)
 
 
 class OffsetTest(unittest.TestCase):
     def test_one_passage(self):
         inputs = [-2e-3, -1e-3, 0.0, 1e-3]
-        self.assertAlmostEqual(cmp_measure.offset(inputs, [1.2, 1.0, 0.2, 0.0], VDD), -0.5e-3)
+        self.assertAlmostEqual(common.offset(inputs, [1.2, 1.0, 0.2, 0.0], VDD), -0.5e-3)
 
     def test_none_or_two_passages_fail(self):
         with self.assertRaises(MeasureError):
-            cmp_measure.offset([0, 1e-3], [1.2, 1.1], VDD)
+            common.offset([0, 1e-3], [1.2, 1.1], VDD)
         with self.assertRaises(MeasureError):
-            cmp_measure.offset([0, 1e-3, 2e-3, 3e-3], [1.2, 0.0, 1.2, 0.0], VDD)
+            common.offset([0, 1e-3, 2e-3, 3e-3], [1.2, 0.0, 1.2, 0.0], VDD)
 
 
 # NOISE OVERLAY
@@ -264,7 +264,7 @@ class OverlayTest(unittest.TestCase):
         # 20 nV/sqrt(Hz) at the input and 100 uS per side: each side carries
         # (20e-9)^2 x (100e-6)^2 / 2 = 2e-24 A^2/Hz.
         fit = Fit(white=(20e-9) ** 2, flicker=1e-12, low=1e3, high=1e8, worst=0.0)
-        sources = cmp_noise.overlay(fit, 100e-6, 50e-6, 1e-9)
+        sources = cmp_noise_hold.overlay(fit, 100e-6, 50e-6, 1e-9)
         self.assertAlmostEqual(sources[0].fit.white / 2e-24, 1.0, places=9)
         self.assertAlmostEqual(sources[1].fit.white / 0.5e-24, 1.0, places=9)
         self.assertAlmostEqual(sources[0].fit.flicker, 1e-12 * 1e-8 / 2)
@@ -273,63 +273,63 @@ class OverlayTest(unittest.TestCase):
         self.assertTrue(all(source.kind == "current" for source in sources))
 
     def test_side_gm(self):
-        self.assertAlmostEqual(cmp_noise.side_gm(40.0, 4e5), 1e-4)
+        self.assertAlmostEqual(cmp_noise_hold.side_gm(40.0, 4e5), 1e-4)
         for gain, side in ((0.0, 4e5), (40.0, 0.0), (math.nan, 1.0)):
-            with self.assertRaises(cmp_noise.CmpNoiseError):
-                cmp_noise.side_gm(gain, side)
+            with self.assertRaises(cmp_noise_hold.CmpNoiseError):
+                cmp_noise_hold.side_gm(gain, side)
 
     def test_corner_frequency_of_one_pole(self):
         frequencies = list(numpy.geomspace(1e3, 1e10, 141))
         gain = [40 / math.sqrt(1 + (f / 1e7) ** 2) for f in frequencies]
-        self.assertAlmostEqual(cmp_noise.corner_frequency(frequencies, gain) / 1e7, 1.0, delta=0.01)
-        with self.assertRaises(cmp_noise.CmpNoiseError):
-            cmp_noise.corner_frequency(frequencies, [40.0] * len(frequencies))
+        self.assertAlmostEqual(cmp_noise_hold.corner_frequency(frequencies, gain) / 1e7, 1.0, delta=0.01)
+        with self.assertRaises(cmp_noise_hold.CmpNoiseError):
+            cmp_noise_hold.corner_frequency(frequencies, [40.0] * len(frequencies))
 
     def test_trip_level(self):
         inputs = [-2e-3, -1e-3, 0.0, 1e-3]
-        where, first = cmp_noise.trip(inputs, [1.2, 1.0, 0.2, 0.0], [0.5, 0.4, 0.3, 0.2], VDD)
+        where, first = cmp_noise_hold.trip(inputs, [1.2, 1.0, 0.2, 0.0], [0.5, 0.4, 0.3, 0.2], VDD)
         self.assertAlmostEqual(where, -0.5e-3)
         self.assertAlmostEqual(first, 0.35)
-        with self.assertRaises(cmp_noise.CmpNoiseError):
-            cmp_noise.trip(inputs, [1.2] * 4, [0.5] * 4, VDD)
+        with self.assertRaises(cmp_noise_hold.CmpNoiseError):
+            cmp_noise_hold.trip(inputs, [1.2] * 4, [0.5] * 4, VDD)
 
 
 class CornerVotaTest(unittest.TestCase):
     def test_bench_diode_against_the_build(self):
         with tempfile.TemporaryDirectory() as folder:
             write_tran(folder, *synthetic())
-            _, waves = cmp_measure.read_columns(Path(folder) / cmp_measure.TRAN, cmp_measure.TRAN_COLUMNS)
+            _, waves = cmp_delay.read_waves(Path(folder) / cmp_delay.TRAN, cmp_delay.TRAN_COLUMNS)
             level = float(numpy.median(waves["vota_ref"]))
-            self.assertAlmostEqual(cmp_measure.bench_vota(folder, level + 0.019), level)
-            self.assertAlmostEqual(cmp_measure.bench_vota(folder, level - 0.019), level)
+            self.assertAlmostEqual(cmp_delay.bench_vota(folder, level + 0.019), level)
+            self.assertAlmostEqual(cmp_delay.bench_vota(folder, level - 0.019), level)
             for vota in (level + 0.021, level - 0.021):
                 with self.assertRaisesRegex(MeasureError, "no longer matches"):
-                    cmp_measure.bench_vota(folder, vota)
+                    cmp_delay.bench_vota(folder, vota)
 
     def test_reads_the_corner(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "prediction.json"
             path.write_text('{"corners": {"tt_0": {"vota_v": 0.244}, "ff_85": {"vota_v": 0.15}}}')
-            self.assertEqual(cmp_measure.corner_vota(path, "tt_0"), 0.244)
-            self.assertEqual(cmp_measure.corner_vota(path, "ff_85"), 0.15)
+            self.assertEqual(common.corner_vota(path, "tt_0"), 0.244)
+            self.assertEqual(common.corner_vota(path, "ff_85"), 0.15)
             path.write_text('{"corners": {"tt_0": {"vota_v": 0.999}, "ff_85": {"vota_v": 1.0}}}')
-            self.assertEqual(cmp_measure.corner_vota(path, "tt_0"), 0.999)
+            self.assertEqual(common.corner_vota(path, "tt_0"), 0.999)
             with self.assertRaisesRegex(MeasureError, "below 1"):
-                cmp_measure.corner_vota(path, "ff_85")
+                common.corner_vota(path, "ff_85")
 
     def test_missing_or_garbled_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "prediction.json"
             with self.assertRaisesRegex(MeasureError, "cannot read the prediction"):
-                cmp_measure.corner_vota(path, "tt_0")
+                common.corner_vota(path, "tt_0")
             path.write_text("{corners")
             with self.assertRaisesRegex(MeasureError, "no JSON"):
-                cmp_measure.corner_vota(path, "tt_0")
+                common.corner_vota(path, "tt_0")
             for text in ('{"corners": {}}', '{"corners": {"tt_0": {"vota_v": "0.2"}}}',
                          '{"corners": {"tt_0": {"vota_v": 1.3}}}'):
                 path.write_text(text)
                 with self.assertRaisesRegex(MeasureError, "no corner|vota_v"):
-                    cmp_measure.corner_vota(path, "tt_0")
+                    common.corner_vota(path, "tt_0")
 
 
 if __name__ == "__main__":

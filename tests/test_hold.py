@@ -4,13 +4,13 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from pulden import hold
-from pulden.measure import MeasureError
-from pulden.hold import (HoldError, corner_sizing, current_deck, hold_error, integrator, read_waveform,
-                         reset_source, spread)
+from pulden.bench import noise_hold
+from pulden.bench.common import MeasureError, hold_error, read_waveform, spread
+from pulden.bench.noise_hold import corner_sizing, current_deck, integrator, reset_source
 from pulden.ngspice import run_deck
 from pulden.noise import Fit, OverlaySource
-from pulden.vtc import core
+from pulden.vtc import core, noise_prediction
+from pulden.vtc.noise_prediction import HoldError
 
 
 def write(folder, name, text):
@@ -59,11 +59,11 @@ class SpreadTest(unittest.TestCase):
             spread([0, 1], [0, 1], [0.5, 1.5])
 
     def test_integrator_mean(self):
-        hold.check_mean("ramp", 0.0099)
-        hold.check_mean("ramp", -0.0099)
+        noise_hold.check_mean("ramp", 0.0099)
+        noise_hold.check_mean("ramp", -0.0099)
         for mean in (0.0101, -0.0101, math.nan):
             with self.assertRaises(HoldError):
-                hold.check_mean("ramp", mean)
+                noise_hold.check_mean("ramp", mean)
 
     def test_hold_error_signs(self):
         self.assertAlmostEqual(hold_error(110, 100), 10)
@@ -96,27 +96,28 @@ class SizingFileTest(unittest.TestCase):
 
 class DeckTest(unittest.TestCase):
     def test_every_port_has_a_net(self):
-        line = hold._dut(diode=False).split()
+        line = noise_prediction.core_instance(diode=False).split()
         self.assertEqual(len(line), len(core.PORTS) + 2)
         nets = dict(zip(core.PORTS, line[1:-1]))
         self.assertEqual((nets["SW_SMP"], nets["SW_BOT"], nets["SW_DIO"], nets["SW_RAMP"]), ("hi", "hi", "lo", "lo"))
-        self.assertEqual(dict(zip(core.PORTS, hold._dut(diode=True).split()[1:-1]))["SW_DIO"], "hi")
+        closed = noise_prediction.core_instance(diode=True).split()
+        self.assertEqual(dict(zip(core.PORTS, closed[1:-1]))["SW_DIO"], "hi")
 
     def test_reference_holds_sref(self):
-        lines = hold._head("case", "* models", ["core.spice", "ref.spice"], 1.2)
+        lines = noise_prediction.deck_head("case", "* models", ["core.spice", "ref.spice"], 1.2)
         self.assertIn(".include core.spice", lines)
         self.assertIn(".include ref.spice", lines)
         self.assertIn("xref vdd 0 vdd pb sref vtc_ref", lines)
         self.assertFalse([line for line in lines if line.startswith(("EPB", "VPB"))])
         with self.assertRaises(HoldError):
-            hold._head("case", "* models", [], 1.2)
+            noise_prediction.deck_head("case", "* models", [], 1.2)
 
     def test_transients_hold_the_gate_line(self):
         # the hold transients get PB from a source at the operating point's level, not from vtc_ref
         fit = Fit(1e-26, 0, 1e3, 4e6, 0)
         sampling = OverlaySource("sampling", "voltage", "xdut_vin", "vin", fit, 2e-9)
-        deck, _ = hold.sampling_deck("* models", ["core.spice", "ref.spice"], 1.2, 0.25, 0.3984, sampling,
-                                     6e-9, 10)
+        deck, _ = noise_hold.sampling_deck("* models", ["core.spice", "ref.spice"], 1.2, 0.25, 0.3984, sampling,
+                                           6e-9, 10)
         sources = [OverlaySource("ramp", "current", "gate", "0", fit, 28e-9),
                    OverlaySource("mn1", "current", "drain", "0", fit, 28e-9)]
         currents, _, _ = current_deck("* models", ["core.spice", "ref.spice"], 1.2, 0.25, 0.3984,
@@ -125,17 +126,18 @@ class DeckTest(unittest.TestCase):
             lines = text.splitlines()
             self.assertIn("VPB pb 0 0.3984", lines)
             self.assertNotIn("xref vdd 0 vdd pb sref vtc_ref", lines)
-        self.assertIn("xref vdd 0 vdd pb sref vtc_ref", hold.noise_deck("* models", "core.spice", 1.2, 0.25))
+        self.assertIn("xref vdd 0 vdd pb sref vtc_ref",
+                      noise_prediction.noise_deck("* models", "core.spice", 1.2, 0.25))
 
     def test_missing_netlist_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             present = write(folder, "core.spice", "")
-            self.assertEqual(hold.resolve_netlists([present]), present.resolve())
+            self.assertEqual(noise_prediction.resolve_netlists([present]), present.resolve())
             with self.assertRaisesRegex(HoldError, "no netlist at"):
-                hold.resolve_netlists([present, Path(folder) / "ref.spice"])
+                noise_prediction.resolve_netlists([present, Path(folder) / "ref.spice"])
 
     def test_drain_held_at_mid_scale(self):
-        self.assertEqual(hold._held(0.25), ["VGATE gate 0 0.25", "VDRAIN drain 0 0.5"])
+        self.assertEqual(noise_prediction.held_nodes(0.25), ["VGATE gate 0 0.25", "VDRAIN drain 0 0.5"])
 
     def test_windows_fall_between_resets(self):
         step, window = 28e-9, 700e-9
@@ -143,7 +145,7 @@ class DeckTest(unittest.TestCase):
         fields = line.split("PULSE(")[1].rstrip(")").split()
         delay, rise, fall, width, cycle = (float(value) for value in fields[2:])
         self.assertAlmostEqual(cycle, period)
-        self.assertAlmostEqual(period, window + hold.RESET_STEPS * step)
+        self.assertAlmostEqual(period, window + noise_hold.RESET_STEPS * step)
 
         # The reset has fallen when the window opens and starts to rise only after its end.
         self.assertAlmostEqual(delay + rise, release)
@@ -196,7 +198,7 @@ class IntegratorTest(unittest.TestCase):
         self.assertAlmostEqual(hand * 1e6, 126.7, delta=0.1)
         self.assertAlmostEqual(measured / hand, 1, delta=0.1)
         # The operating current of the held node is cancelled.
-        self.assertLess(abs(mean), hold.MEAN_LIMIT)
+        self.assertLess(abs(mean), noise_hold.MEAN_LIMIT)
 
 
 if __name__ == "__main__":
@@ -243,8 +245,8 @@ class ResistorCoreTest(unittest.TestCase):
         kt = 1.380649e-23 * (temp_c + 273.15)
         with tempfile.TemporaryDirectory() as folder:
             netlist = [write(folder, "core.spice", RESISTOR_CORE), write(folder, "ref.spice", RESISTOR_REFERENCE)]
-            report = hold.run_holds(f".temp {temp_c:g}", netlist, 1.2, temp_c, cs, window, folder,
-                                    counts=(300, 300), corner="resistors")
+            report = noise_hold.run_holds(f".temp {temp_c:g}", netlist, 1.2, temp_c, cs, window, folder,
+                                          counts=(300, 300), corner="resistors")
 
         # kT/C on Cs, and 4kT/R of each held node integrated on Cs: the gate node sees
         # 1 Mohm and 250 kohm, the drain 500 kohm, and both the 100 kohm diode stand-in
@@ -255,7 +257,7 @@ class ResistorCoreTest(unittest.TestCase):
         drain = 4 * kt * (1 / 500e3 + 1 / 100e3)
         self.assertAlmostEqual(holds["ramp"]["expected_v"] / (math.sqrt(gate * window / 2) / cs), 1, delta=0.02)
         self.assertAlmostEqual(holds["mn1"]["expected_v"] / (math.sqrt(drain * window / 2) / cs), 1, delta=0.02)
-        for name in hold.SOURCES:
+        for name in noise_hold.SOURCES:
             with self.subTest(name):
                 self.assertEqual(holds[name]["count"], 300)
                 self.assertLess(abs(holds[name]["error_pct"]), 20)

@@ -9,10 +9,10 @@ import unittest
 import unittest.mock
 from pathlib import Path
 
-from pulden.measure import (
-    LSB, MeasureError, core_ramp, endpoint_inl, full_scale_ramp, line_deviation, model_header,
-    prediction_error_pct, predicted_ramp, read_conversions,
+from pulden.bench.common import (
+    LSB, MeasureError, endpoint_inl, line_deviation, model_header, prediction_error_pct, predicted_ramp,
 )
+from pulden.bench.core_ramp import core_ramp, full_scale_ramp, read_conversions
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -199,7 +199,7 @@ class PostScriptTest(unittest.TestCase):
     def post(self, corner="tt_85"):
         environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(self.run_folder),
                            SIGNOFF_CORNER=corner)
-        return subprocess.run([sys.executable, "-m", "pulden.measure", "core_ramp"], cwd=self.project,
+        return subprocess.run([sys.executable, "-m", "pulden.bench.core_ramp"], cwd=self.project,
                               env=environment, capture_output=True, text=True)
 
     def test_case_figures(self):

@@ -5,7 +5,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from pulden.hold import HoldError, read_waveform
+from pulden.bench.common import HoldError, read_waveform
 from pulden.ngspice import SimulationError, run_deck
 
 DIVIDER = """* divider

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy
 
-from pulden.hold import read_waveform, spread
+from pulden.bench.common import read_waveform, spread
 from pulden.ngspice import run_deck
 from pulden.noise import (FLICKER_GAIN, NOISE_REALISATIONS, Fit, NoiseError, OverlaySource, fit_density,
                           overlay_sources, overlay_text, trnoise, window_matched, window_variance)
-from pulden.hold import predicted_terms
+from pulden.vtc.noise_prediction import predicted_terms
 
 GRID = [10 ** (index / 20) for index in range(20 * 9 + 1)]  # 1 Hz to 1 GHz
 BAND = (1e3, 4e6)

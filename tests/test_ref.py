@@ -7,9 +7,8 @@ from pathlib import Path
 
 from pulden.corners import Corner
 from pulden.devices import DeviceError, Rppd
-from pulden.measure import MeasureError
-from pulden.ref_measure import (check_mn1, deck_mn1, output_floor, phase_margin, predicted_settling, read_columns,
-                                read_figures, settling_time)
+from pulden.bench.common import MeasureError, read_columns, read_figures, settling_time
+from pulden.bench.ref_settle import check_mn1, deck_mn1, output_floor, phase_margin, predicted_settling
 from pulden.vtc import isrc, ref
 
 CORNER = Corner("tt_0", "tt", 1.2, 0.0)

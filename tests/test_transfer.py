@@ -10,10 +10,11 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from pulden import decks
-from pulden.measure import (
-    SLOT_FIELDS, TRANSFER_INPUTS, MeasureError, delay_spread, logic_levels, read_operating_point, read_slots,
-    supply, time_inl, transfer,
+from pulden.bench import decks
+from pulden.bench.common import MeasureError, logic_levels, read_operating_point
+from pulden.bench.supply import supply, supply_deck
+from pulden.bench.transfer import (
+    SLOT_FIELDS, TRANSFER_INPUTS, delay_spread, read_slots, slot_starts, time_inl, transfer, transfer_deck,
 )
 from pulden.ngspice import run_deck
 
@@ -34,7 +35,7 @@ RECORD = len(SLOT_FIELDS)  # lines of a slot in transfer.dat
 def post(bench, run_folder, project, corner="tt_85"):
     """The post script as signoff starts it, from a project root holding the prediction."""
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(run_folder), SIGNOFF_CORNER=corner)
-    return subprocess.run([sys.executable, "-m", "pulden.measure", bench], cwd=project, env=environment,
+    return subprocess.run([sys.executable, "-m", f"pulden.bench.{bench}"], cwd=project, env=environment,
                           capture_output=True, text=True)
 
 
@@ -79,8 +80,8 @@ class CaseFolder(unittest.TestCase):
 
 class DeckTest(unittest.TestCase):
     def test_committed_decks_are_the_generator_output(self):
-        self.assertEqual((ROOT / "benches" / "transfer.sp").read_text(), decks.transfer_deck())
-        self.assertEqual((ROOT / "benches" / "supply.sp").read_text(), decks.supply_deck())
+        self.assertEqual((ROOT / "benches" / "transfer.sp").read_text(), transfer_deck())
+        self.assertEqual((ROOT / "benches" / "supply.sp").read_text(), supply_deck())
 
     def test_command_line(self):
         with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()) as printed:
@@ -90,24 +91,24 @@ class DeckTest(unittest.TestCase):
                 self.assertEqual(Path(folder, name).read_text(), (ROOT / "benches" / name).read_text())
 
     def test_generator_line(self):
-        for deck in (decks.transfer_deck(), decks.supply_deck()):
+        for deck in (transfer_deck(), supply_deck()):
             lines = deck.splitlines()
             self.assertTrue(lines[0].startswith("* "))
-            self.assertIn("python3 -m pulden.decks", lines[1])
+            self.assertIn("python3 -m pulden.bench.decks", lines[1])
             self.assertIn("edit the generator", lines[1])
 
     def test_slot_timing(self):
         # The warm-up at 500 mV lasts 350 ns + 1.15 us + 150 ns, and 49 slots of 500 ns
         # plus 2.3 us/V over 11.13 V of levels take 50.099 us.
-        starts = decks.slot_starts()
+        starts = slot_starts()
         self.assertEqual(len(starts), 49)
         self.assertAlmostEqual(starts[1], 1.65e-6, delta=1e-15)
         self.assertAlmostEqual(starts[2] - starts[1], 0.5e-6 + 2.3e-6 * 0.05, delta=1e-15)
-        self.assertIn(".tran 1n 50099n 0 2n", decks.transfer_deck())
+        self.assertIn(".tran 1n 50099n 0 2n", transfer_deck())
 
     def test_crossing_nets(self):
         # The labelled nets of the extracted vtc, and the new fields in every slot record
-        deck = decks.transfer_deck()
+        deck = transfer_deck()
         self.assertIn("let held = v(xdut.top) - v(xdut.bot)", deck)
         self.assertIn("meas tran cross_s when held=0 fall=1 from=$&start_s to=$&close", deck)
         self.assertIn("meas tran gate_v find v(xdut.gate) at=$&cross_s", deck)
@@ -504,7 +505,7 @@ class StandInTransferTest(unittest.TestCase):
         # START at the middle of its 1 ns edge, 350.5 ns into each slot
         _, slots = read_slots(self.runs["line"] / "transfer.dat")
         self.assertEqual(len(slots), 49)
-        for slot, begin in zip(slots, decks.slot_starts()):
+        for slot, begin in zip(slots, slot_starts()):
             self.assertAlmostEqual(slot.start, begin + 350.5e-9, delta=0.02e-9, msg=slot.name)
             self.assertLess(abs(slot.early), 1e-3, slot.name)
 

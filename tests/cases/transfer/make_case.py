@@ -1,7 +1,7 @@
 from pathlib import Path
 
-from pulden.decks import START_RISE, slot_starts
-from pulden.measure import LSB, SLOT_FIELDS, TRANSFER_SLOTS
+from pulden.bench.common import LSB
+from pulden.bench.transfer import SLOT_FIELDS, START_RISE, TRANSFER_SLOTS, slot_starts
 
 FOLDER = Path(__file__).resolve().parent
 GENERATOR = "python3 -m tests.cases.transfer.make_case"

@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy
 
 from pulden import noise
-from pulden.hold import HoldError, hold_error, read_waveform, spread
-from pulden.cmp_measure import PREDICTION, corner_vota
-from pulden.cmp_measure import offset as passage
-from pulden.measure import MeasureError, signoff_environment
+from pulden.bench.common import (
+    PREDICTION, HoldError, MeasureError, corner_vota, hold_error, offset as passage, read_waveform,
+    signoff_environment, spread,
+)
 from pulden.ngspice import SimulationError, run_deck
 from pulden.noise import Fit, NoiseError, OverlaySource
 
@@ -33,7 +33,7 @@ class CmpNoiseError(RuntimeError):
 
 def _head(title, header, netlist, vdd):
     return [
-        f"* {title}, written by pulden.cmp_noise",
+        f"* {title}, written by pulden.bench.cmp_noise_hold",
         header.strip(),
         f".include {netlist}",
         "",
@@ -250,7 +250,7 @@ def signoff_corner_name():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pulden.cmp_noise")
+    parser = argparse.ArgumentParser(prog="python3 -m pulden.bench.cmp_noise_hold")
     parser.add_argument("--count", type=int, default=COUNT)
     parser.add_argument("--prediction", default=str(PREDICTION))
     arguments = parser.parse_args(argv)

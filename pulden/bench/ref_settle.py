@@ -5,127 +5,18 @@ import re
 import sys
 from pathlib import Path
 
-from pulden.measure import MeasureError, corner_figure, prediction_error_pct, read_prediction, signoff_environment
+from pulden.bench.common import (
+    PREDICTION, MeasureError, check_increasing, corner_figure, finite_values, prediction_error_pct,
+    print_figures, read_columns, read_figures, read_prediction, settling_time, signoff_environment,
+)
 
-PREDICTION = Path("build/vtc/prediction.json")
 PREDICTION_KEY = "ref_settling_s"
 EN_RISE = 50e-9  # s, mid EN edge in benches/ref_settle.sp
-SETTLE_TOLERANCE = 1e-3  # relative
 FLOOR_TOLERANCE = 1e-3  # V of SREF
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 DECK = "run.sp"  # the bench as signoff writes it into the run folder
 MN1_LINE = re.compile(r"^\s*XMN1\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\b(.*)$", re.IGNORECASE | re.MULTILINE)
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
-
-
-# DATA FILES
-
-def read_columns(path, columns, least=2):
-    """Rows of a wrdata file as lists of floats; every row must hold exactly columns numbers."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        fields = line.split()
-        if len(fields) != columns:
-            raise MeasureError(f"{path} line {number} holds {len(fields)} fields, {columns} expected: {line.strip()!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number} holds a non-finite value: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < least:
-        raise MeasureError(f"{path} holds {len(rows)} rows, at least {least} needed")
-    return rows
-
-
-def read_figures(path, names):
-    """`name = value` lines of a file; each of names must appear once, as a finite number."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    figures = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise MeasureError(f"{path} line {number} is no 'name = value': {line.strip()!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: {text!r} is no number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path} line {number}: {name} is not finite")
-        if name in figures:
-            raise MeasureError(f"{path} gives {name} twice")
-        figures[name] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    return figures
-
-
-def _series(values, name):
-    values = list(values)
-    for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float, complex)) or not cmath.isfinite(value):
-            raise MeasureError(f"{name} holds {value!r}, not a finite number")
-    return values
-
-
-def _increasing(values, name):
-    for index in range(1, len(values)):
-        if not values[index] > values[index - 1]:
-            raise MeasureError(f"{name} must increase: {values[index]!r} follows {values[index - 1]!r}")
-
-
-# SETTLING
-
-def settling_time(times, values, final, start, tolerance=SETTLE_TOLERANCE):
-    """Time from start until values stay within tolerance x |final| of final, in s.
-
-    The last excursion is interpolated linearly between samples. A waveform that
-    ends outside the band, or that never leaves it, raises.
-    """
-    times = _series(times, "times")
-    values = _series(values, "values")
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError(f"{len(times)} times against {len(values)} values, two or more needed")
-    _increasing(times, "times")
-    if not (isinstance(final, (int, float)) and math.isfinite(final) and final != 0):
-        raise MeasureError(f"final = {final!r} must be a finite, non-zero value")
-    if not 0 < tolerance < 1:
-        raise MeasureError(f"tolerance = {tolerance!r} must lie between 0 and 1")
-    if not times[0] <= start < times[-1]:
-        raise MeasureError(f"start = {start!r} s lies outside the waveform ({times[0]!r} to {times[-1]!r} s)")
-
-    band = tolerance * abs(final)
-    outside = [abs(value - final) > band for value in values]
-    if outside[-1]:
-        raise MeasureError(f"the waveform ends {abs(values[-1] / final - 1) * 100:.3g}% from its final value, "
-                           f"outside {tolerance * 100:g}%")
-    last = max((index for index, flag in enumerate(outside) if flag and times[index] >= start), default=None)
-    if last is None:
-        raise MeasureError("the waveform never leaves the settling band after start, so nothing settled")
-
-    # Crossing into the band between the last sample outside and the next one
-    error = values[last] - final
-    edge = band if error > 0 else -band
-    following = values[last + 1] - final
-    fraction = (error - edge) / (error - following)
-    crossing = times[last] + fraction * (times[last + 1] - times[last])
-    return crossing - start
+OP_FIGURES = ("vota_v", "ramp_a", "reference_a", "ideal_a", "r_ohm", "supply_ua", "gate_line_v", "sref_v", "tap_v")
 
 
 # LOOP GAIN
@@ -136,11 +27,11 @@ def phase_margin(frequencies, loop):
     The phase is unwrapped along the sweep; the crossing is the first fall of |T|
     through 1, interpolated in log frequency.
     """
-    frequencies = _series(frequencies, "frequencies")
-    loop = [complex(value) for value in _series(loop, "loop gain")]
+    frequencies = finite_values(frequencies, "frequencies")
+    loop = [complex(value) for value in finite_values(loop, "loop gain")]
     if len(frequencies) != len(loop) or len(loop) < 2:
         raise MeasureError(f"{len(frequencies)} frequencies against {len(loop)} loop gains, two or more needed")
-    _increasing(frequencies, "frequencies")
+    check_increasing(frequencies, "frequencies")
     if frequencies[0] <= 0:
         raise MeasureError("frequencies must be positive")
     if any(value == 0 for value in loop):
@@ -176,13 +67,13 @@ def output_floor(shifts, sref, output, tolerance=FLOOR_TOLERANCE):
     inside the band is returned. A sweep that never leaves the band raises, since
     its floor lies below the sweep.
     """
-    shifts = _series(shifts, "shifts")
-    sref = _series(sref, "sref")
-    output = _series(output, "output")
+    shifts = finite_values(shifts, "shifts")
+    sref = finite_values(sref, "sref")
+    output = finite_values(output, "output")
     if not len(shifts) == len(sref) == len(output) or len(shifts) < 2:
         raise MeasureError(f"{len(shifts)} shifts, {len(sref)} SREF and {len(output)} output values; "
                            "equal counts of two or more needed")
-    _increasing(shifts, "shifts")
+    check_increasing(shifts, "shifts")
     if shifts[0] != 0:
         raise MeasureError(f"the sweep starts at {shifts[0]!r} V, not at 0")
     if not tolerance > 0:
@@ -243,10 +134,7 @@ def check_mn1(deck, prediction=PREDICTION):
                            f"{sized[0]:g}/{sized[1]:g} um; update XMN1 in benches/ref_settle.sp")
 
 
-# BENCH
-
-OP_FIGURES = ("vota_v", "ramp_a", "reference_a", "ideal_a", "r_ohm", "supply_ua", "gate_line_v", "sref_v", "tap_v")
-
+# POST SCRIPT
 
 def ref_settle(folder, corner, prediction=PREDICTION):
     folder = Path(folder)
@@ -280,22 +168,17 @@ def ref_settle(folder, corner, prediction=PREDICTION):
     }
 
 
-BENCHES = {"ref_settle": ref_settle}
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pulden.ref_measure")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser = argparse.ArgumentParser(prog="python3 -m pulden.bench.ref_settle")
     parser.add_argument("--prediction", default=str(PREDICTION))
     arguments = parser.parse_args(argv)
     try:
-        figures = BENCHES[arguments.bench](signoff_environment("SIGNOFF_DIR"), signoff_environment("SIGNOFF_CORNER"),
-                                           arguments.prediction)
+        figures = ref_settle(signoff_environment("SIGNOFF_DIR"), signoff_environment("SIGNOFF_CORNER"),
+                             arguments.prediction)
     except MeasureError as error:
-        print(f"pulden.ref_measure {arguments.bench}: {error}", file=sys.stderr)
+        print(f"pulden.bench.ref_settle: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -5,8 +6,10 @@ from pathlib import Path
 
 import numpy
 
-from pulden.hold import HoldError, read_waveform
-from pulden.measure import MeasureError, corner_figure, signoff_environment
+from pulden.bench.common import (
+    PREDICTION, HoldError, MeasureError, corner_vota, crossings, offset, print_figures, read_waveform,
+    signoff_environment,
+)
 
 TRAN = "cmp_delay.tran"
 OFFSET = "cmp_offset.dc"
@@ -20,7 +23,6 @@ SLOPE_TOLERANCE = 0.02  # relative
 RELEASE = 5e-9  # s after START, when CMP_P has left VDD and follows the ramp
 QUIET = 40e-9  # s, the span before START or before EN falls over which a current is averaged
 OFF_SETTLE = 150e-9  # s after an EN edge before the off current is read
-PREDICTION = Path("build/vtc/prediction.json")
 VOTA_TOLERANCE = 0.02  # V, bench diode against the build's Vota
 
 
@@ -37,18 +39,6 @@ class Conversion:
 
 
 # EDGES
-
-def crossings(time, values, level, rising):
-    """Times (linearly interpolated) where values pass level, rising or falling."""
-    time = numpy.asarray(time, dtype=float)
-    values = numpy.asarray(values, dtype=float) - level
-    if rising:
-        index = numpy.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
-    else:
-        index = numpy.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
-    fraction = values[index] / (values[index] - values[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def first_after(edges, after, before=math.inf):
     inside = [edge for edge in edges if after <= edge < before]
@@ -114,21 +104,6 @@ def match(found, expected=CONVERSIONS):
     return found
 
 
-# OFFSET
-
-def offset(inputs, output, vdd):
-    """Input (CMP_P - CMP_N, V) where the output passes vdd/2; exactly one passage is allowed."""
-    inputs = numpy.asarray(inputs, dtype=float)
-    output = numpy.asarray(output, dtype=float)
-    if len(inputs) < 2 or len(inputs) != len(output):
-        raise MeasureError("the offset sweep holds no usable points")
-    edges = numpy.concatenate([crossings(inputs, output, vdd / 2, rising=True),
-                               crossings(inputs, output, vdd / 2, rising=False)])
-    if len(edges) != 1:
-        raise MeasureError(f"CROSSED passes {vdd / 2:g} V {len(edges)} times in the offset sweep, not once")
-    return float(edges[0])
-
-
 # CURRENTS
 
 def mean_between(time, values, low, high):
@@ -159,7 +134,7 @@ def supply(time, waves, found, vdd):
 
 # POST SCRIPT
 
-def read_columns(path, names, stop=0.0):
+def read_waves(path, names, stop=0.0):
     try:
         x, values = read_waveform(path, len(names), stop)
     except HoldError as error:
@@ -169,10 +144,10 @@ def read_columns(path, names, stop=0.0):
 
 def cmp_delay(folder, vdd):
     folder = Path(folder)
-    time, waves = read_columns(folder / TRAN, TRAN_COLUMNS)
+    time, waves = read_waves(folder / TRAN, TRAN_COLUMNS)
     found = match(conversions(time, waves, vdd))
     current, off, off_output = supply(time, waves, found, vdd)
-    _, sweep = read_columns(folder / OFFSET, OFFSET_COLUMNS, -math.inf)
+    _, sweep = read_waves(folder / OFFSET, OFFSET_COLUMNS, -math.inf)
     trip = offset(sweep["cmp_p"] - sweep["cmp_n"], sweep["crossed"], vdd)
 
     by_case = {(c.input > 0.2, c.slope > 0.75e6): c for c in found}
@@ -200,14 +175,9 @@ def cmp_delay(folder, vdd):
     }
 
 
-def corner_vota(prediction, corner):
-    """The corner's Vota (V) from the build's prediction.json."""
-    return corner_figure(prediction, corner, "vota_v", high=1.0)
-
-
 def bench_vota(folder, vota, tolerance=VOTA_TOLERANCE):
     """The bench diode's Vota against the build's; a bench that no longer matches the sizing fails."""
-    time, waves = read_columns(Path(folder) / TRAN, TRAN_COLUMNS)
+    time, waves = read_waves(Path(folder) / TRAN, TRAN_COLUMNS)
     bench = float(numpy.median(waves["vota_ref"]))
     if not abs(bench - vota) <= tolerance:
         raise MeasureError(f"the bench diode gives Vota = {bench:.4g} V, the build {vota:.4g} V; "
@@ -216,10 +186,7 @@ def bench_vota(folder, vota, tolerance=VOTA_TOLERANCE):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv != ["cmp_delay"]:
-        print("usage: python3 -m pulden.cmp_measure cmp_delay", file=sys.stderr)
-        return 2
+    argparse.ArgumentParser(prog="python3 -m pulden.bench.cmp_delay").parse_args(argv)
     try:
         vdd = float(signoff_environment("SIGNOFF_VDD"))
         folder = signoff_environment("SIGNOFF_DIR")
@@ -228,10 +195,9 @@ def main(argv=None):
         figures["vota_bench_mv"] = bench_vota(folder, vota) * 1e3
         figures["vota_build_mv"] = vota * 1e3
     except (MeasureError, ValueError) as error:
-        print(f"pulden.cmp_measure cmp_delay: {error}", file=sys.stderr)
+        print(f"pulden.bench.cmp_delay: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -119,7 +119,6 @@ reading. Files get the mode that the umask gives, 0644 under umask 022.
 | `pulden/ngspice.py` | one ngspice run in a folder of its own |
 | `pulden/characterise.py` | device tables per corner |
 | `pulden/noise.py` | kT/C, LSB/sqrt(12), the thesis bound, the source's `.noise`, the overlay's fits and trnoise sources |
-| `pulden/hold.py` | the overlay's hold cases (noise_hold) and the predicted noise terms |
 | `pulden/vtc/isrc.py` | sizing, schematic and placement of `vtc_isrc` |
 | `pulden/vtc/core.py` | schematic and placement of `vtc_core` |
 | `pulden/vtc/ref.py` | sizing, schematic, placement and settling prediction of `vtc_ref` |
@@ -127,10 +126,15 @@ reading. Files get the mode that the umask gives, 0644 under umask 022.
 | `pulden/vtc/logic.py` | schematic and placement of `vtc_logic` |
 | `pulden/vtc/top.py` | the flat schematic and the placement and routing of the whole block `vtc` |
 | `pulden/vtc/size.py` | `size_vtc` and the prediction |
-| `pulden/measure.py` | the post scripts of the benches (INL, ramp, prediction error, logic levels with EN low) |
-| `pulden/decks.py` | the transfer and supply decks of the whole converter, written into `benches/` by `python3 -m pulden.decks` |
-| `pulden/ref_measure.py` | settling time, phase margin and output floor of ref_settle |
-| `pulden/cmp_measure.py`, `pulden/cmp_noise.py` | delay and offset of cmp_delay, and the comparator's overlay with its hold check |
+| `pulden/vtc/noise_prediction.py` | `.noise` of the core's overlay sources, their fits and the predicted noise terms |
+| `pulden/bench/` | one module for each bench of the sign-off, named after it, with its post script or command bench |
+| `pulden/bench/common.py` | what several benches share (data files, line fits, the prediction, logic levels, settling, models) |
+| `pulden/bench/core_ramp.py` | ramp, INL and stored voltage of core_ramp |
+| `pulden/bench/transfer.py`, `pulden/bench/supply.py` | the transfer and supply decks of the whole converter and their post scripts (INL, comparator delay, logic levels with EN low) |
+| `pulden/bench/decks.py` | writes the generated decks into `benches/` (`python3 -m pulden.bench.decks`) |
+| `pulden/bench/noise_hold.py` | the overlay's hold cases of vtc_core |
+| `pulden/bench/ref_settle.py` | settling time, phase margin and output floor of ref_settle |
+| `pulden/bench/cmp_delay.py`, `pulden/bench/cmp_noise_hold.py` | delay and offset of cmp_delay, and the comparator's overlay with its hold check |
 | `pulden/layout/` | placement records, routing channels, guard rings, transistor pins, rows of logic columns |
 | `pulden/writers/` | ngspice netlist, GDS through KLayout, LEF |
 | `benches/` | ngspice decks of the sign-off's own rows |
