@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from pulden.bench import supply, transfer
+from pulden.bench import powerdown, startup, supply, transfer
 from pulden.bench.common import GENERATOR
 from pulden.writers.files import replace_atomically
 
@@ -12,6 +12,8 @@ BENCHES = Path(__file__).resolve().parents[2] / "benches"
 DECKS = {
     "transfer.sp": transfer.transfer_deck,
     "supply.sp": supply.supply_deck,
+    "startup.sp": startup.startup_deck,
+    "powerdown.sp": powerdown.powerdown_deck,
 }
 
 

@@ -131,6 +131,7 @@ reading. Files get the mode that the umask gives, 0644 under umask 022.
 | `pulden/bench/common.py` | what several benches share (data files, line fits, the prediction, logic levels, settling, models) |
 | `pulden/bench/core_ramp.py` | ramp, INL and stored voltage of core_ramp |
 | `pulden/bench/transfer.py`, `pulden/bench/supply.py` | the transfer and supply decks of the whole converter and their post scripts (INL, comparator delay, logic levels with EN low) |
+| `pulden/bench/startup.py`, `pulden/bench/powerdown.py` | the startup deck (three wakes from power-down, the ramp current settling into a held node, the earliest valid START) and the powerdown deck, with their post scripts |
 | `pulden/bench/decks.py` | writes the generated decks into `benches/` (`python3 -m pulden.bench.decks`) |
 | `pulden/bench/noise_hold.py` | the overlay's hold cases of vtc_core |
 | `pulden/bench/ref_settle.py` | settling time, phase margin and output floor of ref_settle |
