@@ -429,7 +429,9 @@ end
 
 * VOTA AND THE FINAL RAMP CURRENT
 * Both taken in track with EN high, where SMP clears every latch, so that no latch
-* is left to find its own DC point.
+* is left to find its own DC point. The default relative tolerance of 1e-3 is as
+* wide as the 0.1% band, so the final value and the settling run take 1e-5.
+option reltol=1e-5
 alter ven dc = $&supply
 alter vsmp dc = $&supply
 op
@@ -449,7 +451,6 @@ alter vsmp dc = 0
 * SETTLING
 * EN rises at 50 ns and SMP with it; START stays low, so the
 * track phase keeps Cs off the held gate node.
-option reltol=1e-5
 let points = vector(6) * 0
 let points[2] = 5e-08
 let points[4] = 5.1e-08

@@ -11,8 +11,8 @@ plan was changed for each. Built so far are the current-source pair
 per-corner noise overlay with its ``noise_hold`` bench, the reference
 ``vtc_ref`` with its ``ref_settle`` bench, the comparator ``vtc_cmp`` with
 its ``cmp_delay`` and ``cmp_noise_hold`` benches, the control logic
-``vtc_logic``, the whole block ``vtc`` with its transfer and supply
-benches, and the replica boost with the precharge of CMP_P (change K, with its
+``vtc_logic``, the whole block ``vtc`` with its transfer, supply, startup
+and powerdown benches, and the replica boost with the precharge of CMP_P (change K, with its
 review at the end). Every other cover is not built yet and stands open in the
 pending list of the sign-off. Figures quoted here
 for the reference and the comparator come from ``signoff run signoff/vtc.toml``
@@ -43,9 +43,11 @@ Findings
      - ref_settle on the extracted ``vtc_ref`` and ``vtc_isrc`` at six
        corners: the ramp current is within 0.1% 0.33 to 0.46 us after EN
        rises (row ref_settle, 0.60 us), and the prediction is 9 to 15% short
-       (row ref_settle_prediction, 25%). The startup bench with its startup
-       and startup_prediction rows, and the supply bench, are not built yet,
-       open in the pending list.
+       (row ref_settle_prediction, 25%). The startup bench on the extracted
+       ``vtc`` at six corners (commit 4051c13): the first valid edge comes
+       1.31 to 1.63 us after EN rise in every wake (row startup, 2.0 us), the
+       ramp current into the held gate node settles in 0.33 to 0.47 us, and
+       the prediction is 11 to 17% short (row startup_prediction, 25%).
    * - 2\. One noise overlay for six corners
      - Densities fitted once at 85 C overstate the variance 1.31 times at 0 C,
        and the switch resistance differs by up to 25% between corners.
@@ -123,8 +125,10 @@ Findings
      - The plan then compared the earliest valid START with the predicted
        settling time, and finding 12 replaced that comparison. The earliest
        valid START stays as a printed figure.
-     - Not built yet, open in the pending list (startup_prediction at six
-       corners, as changed by finding 12).
+     - startup_prediction at six corners on the extracted ``vtc`` (commit
+       4051c13): settling_us against the prediction, 11 to 17% short. The
+       earliest valid START, 0.25 to 0.36 us after EN rise, is printed
+       beside it and judged by no row.
    * - 8\. Resistor area
      - At Cs = 0.5 pF four full rppd units (reference, ramp and two divider
        legs) take about 11,300 um2 with end dummies against an 8,000 um2
@@ -159,9 +163,13 @@ Findings
        ss 0 C: a START with EN low, a START during track and a START held high
        over the SMP fall arm nothing, and after a ramp cut short by EN OUT
        stays low until the next START and crossing. The startup bench on the
-       extracted block, which wakes after a finished conversion and after a
-       ramp cut short at six corners, is not built yet, open in the pending
-       list.
+       extracted ``vtc`` at six corners (commit 4051c13) wakes after a
+       finished conversion and after a ramp cut short: OUT stays low in every
+       sleep and until each crossing, and both wakes give their first valid
+       edge with the first power-up, 1.31 to 1.63 us after EN rise (row
+       startup). ``tests/test_startup.py`` runs the same deck on a stand-in
+       whose ramp stays armed through power-down: the first two wakes pass
+       and the cut one fails the row, with its first valid edge at 3.29 us.
    * - 11\. Edge noise without the comparator's loads
      - The overlay gave the comparator only its input pair, so with 240 uV
        across Cs and 125 uV from the pair the bench reports 271 uV and passes.
@@ -191,8 +199,12 @@ Findings
      - ref_settle measures settling_us this way on ``vtc_ref`` alone, from an
        operating point with EN high for the final value, with the ramp drain
        held at Vota (rows ref_settle and ref_settle_prediction). The startup
-       bench with settling_us and startup_prediction on the whole block is not
-       built yet, open in the pending list.
+       bench measures settling_us on the extracted ``vtc`` with the gate node
+       and MN1's drain held at Vota, and startup_prediction holds it at six
+       corners (commit 4051c13). settling_us of the whole block lies within
+       1.3 to 1.9% of ref_settle's on the cells alone at each corner, and within 1%
+       of ln(1000) time constants on a first-order stand-in
+       (``tests/test_startup.py``).
    * - 13\. The MN1 overlay source had no hold check
      - The plan checked the sampling network and the ramp source against
        ``.noise`` but not MN1. An MN1 source with the wrong density, or on the
@@ -259,8 +271,9 @@ Findings
        saturated at Vota at ss 0 C. noise_hold holds the gate node at the Vota
        of an operating point in track with the diode closed, at six corners
        (row hold_ramp), and ref_settle holds both pair drains at the Vota of
-       a copy of MN1 fed with the ramp current. startup_prediction is not built
-       yet, open in the pending list.
+       a copy of MN1 fed with the ramp current. The startup bench holds the gate
+       node of the whole block at the Vota of an operating point in track with
+       EN high (row startup_prediction at six corners, commit 4051c13).
    * - 18\. Latches without a state at first power-up
      - With EN low the logic held OUT and its phase state. From first
        power-up a symmetric lv latch at ff 85 C solved to 0.62 V on both sides
@@ -278,8 +291,10 @@ Findings
        within 0.3 mV of a rail. ``tests/test_logic.py`` finds every logic node outside
        the band at three corners on the schematic and 0.8 nA of supply at
        tt 27 C, and ``tests/test_transfer.py`` shows that a node at 0.21 or
-       0.99 V fails the check. The startup and powerdown benches are not built
-       yet, open in the pending list.
+       0.99 V fails the check. The startup and powerdown benches on the
+       extracted ``vtc`` (commit 4051c13) check the same band at their
+       operating points with EN low at six corners, and every logic node lies
+       within 0.3 mV of a rail.
    * - 19\. A group of four cannot wake within the start-up budget
      - Four pairs on one PB settle to 0.1% in 0.61 to 0.94 us, limited by the
        amplifier's slew, and the first conversion at ss is 1.65 LSB off.
@@ -366,7 +381,7 @@ finding.
        now loads the reference node towards VDD.
      - drc and lvs of ``vtc_isrc`` in ``signoff run signoff/vtc.toml``. The
        effect of the body capacitance on settling is judged by the startup
-       bench, not built yet, open in the pending list.
+       bench (row startup_prediction at six corners, commit 4051c13).
    * - C\. Resistor sections and their spacing
      - One serpentine rppd per unit cannot be interleaved with the other unit.
        Sections at the serpentine's own 0.18 um poly space break the kit's
@@ -566,13 +581,15 @@ was committed. These are the results.
      - CMP_N and PRE settle within 0.5 mV in 0.23 to 0.32 us, against 0.64 to
        1.11 us for CMP_N as first drawn.
      - None
-     - The startup bench, not built yet, open in the pending list, will judge
-       the whole wake-up.
+     - The startup bench judges the whole wake-up at six corners (rows
+       startup and startup_prediction, commit 4051c13).
    * - Supply and sleep
      - 2.0 to 2.7 uA more with EN high. 59.7 nA with EN low at ff 85 C,
        against 58.9 nA as first drawn.
      - None
-     - Row supply at six corners. The powerdown bench is not built yet.
+     - Row supply at six corners. The powerdown bench gives 76.3 nA with
+       EN low and every input low at ff 85 C on the extracted ``vtc`` (stretch
+       row powerdown, 100 nA, commit 4051c13).
    * - Noise of the replica node
      - 48.0 to 61.0 uV from 1 kHz to 1 GHz, against 56.9 to 74.5 uV as first
        drawn, because the fingers lower the share of the reference PMOS's

@@ -385,6 +385,192 @@ The prediction error includes the comparator and logic delay, 30 to 49 ns,
 because Pulden predicts the ramp alone. The ramp from the endpoint slope lies
 within 0.52% of the prediction at every corner.
 
+Wake and sleep
+--------------
+
+With EN low the reference amplifier, its divider, the current-source pair, the
+replica chain and the comparator are off, the gate line PB is pulled to VDD,
+and the logic holds the stop phase with OUT and its arming cleared. At EN rise
+the reference slews PB down from VDD and settles the ramp current, while SMP
+tracks. The datasheet timing from EN rise is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - Time after EN rise
+   * - SMP high (track)
+     - from 0
+   * - SMP falls, the sample is taken
+     - 0.60 us
+   * - START rises
+     - 0.70 us
+   * - first valid OUT edge, full-scale input
+     - 1.31 to 1.63 us (startup bench), at most 2.0 us (row startup)
+
+The startup bench wakes the extracted ``vtc`` three times in one transient,
+with VIN at 500 mV throughout. The first wake is from the operating point
+with EN low, whose logic nodes must all lie outside 0.2 to 1.0 V. The second
+follows a finished conversion (EN falls with OUT high), and the third a ramp
+cut short (EN falls 0.3 us after START, well before the fastest crossing).
+Each wake is followed by three conversions at the datasheet timing in cycles
+of 1.85 us, and EN stays low for 0.4 us before the second and third wakes. A
+conversion is valid when START to OUT lies within 0.5 LSB of time of the third
+conversion of its case. A case fails when OUT rises while EN is low, before
+the voltage on Cs crosses zero, or never. enable_to_edge_us is the latest of
+the three first valid edges, and a failed case leaves it unprinted, which
+fails the row.
+
+The same deck then measures the reference. For settling_us the gate node and
+MN1's drain are both held at the corner's Vota through 1 ohm, so the closed
+diode switch between them carries nothing and the held gate node takes the
+ramp current alone. Vota and the final current come from operating points
+with EN high in track, and the transient starts from EN low with SMP high from
+EN rise and no START. settling_us is the last instant at which the current
+lies outside 0.1% of its final value, measured from EN rise.
+startup_prediction holds it against Pulden's predicted reference settling
+time (``ref_settling_s`` in ``build/vtc/prediction.json``). Four trials from
+the operating point with EN low halve the interval from 0.15 to 0.70 us for
+the earliest START whose first conversion is valid, with SMP falling 0.1 us
+before START. That figure, earliest_start_us, is printed and judged by no row.
+It includes the tracking time, which shrinks with START.
+
+The powerdown bench takes an operating point with EN low and SMP, START and
+VIN at 0 V, prints the VDD current and fails when a logic node lies between
+0.2 and 1.0 V. The stretch row powerdown holds it at ff 85 C, and the own
+stretch row sleep_current prints it at every corner.
+
+Both decks are written by ``python3 -m pulden.bench.decks`` and read by
+``pulden.bench.startup`` and ``pulden.bench.powerdown``.
+``tests/test_startup.py`` runs the startup deck on a behavioural stand-in of
+``vtc`` whose ramp current rises through one RC of 50 ns. It holds
+settling_us within 1% of ln(1000) x 50 ns = 345.4 ns, every wake's edge
+within 1% of 0.7005 + 0.7143 + 0.020 us = 1.4348 us, and the earliest START
+within one halving above the hand value of 212 ns. A stand-in whose ramp
+stays armed through power-down, as the logic was before review finding 10,
+passes the first two wakes and fails the cut one with its edge 1.85 us late.
+
+.. list-table:: Start-up and sleep on the extracted ``vtc``, ``signoff run signoff/vtc.toml`` on commit 4051c13 (startup, ref_settle and powerdown benches)
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt 0 C
+     - tt 85 C
+     - ss 0 C
+     - ss 85 C
+     - ff 0 C
+     - ff 85 C
+   * - EN rise to the first valid edge, each of the three wakes (us), row startup 2.0
+     - 1.453
+     - 1.473
+     - 1.610
+     - 1.633
+     - 1.312
+     - 1.330
+   * - worst first conversion against the third, over the wakes (LSB)
+     - +0.022
+     - +0.011
+     - +0.013
+     - +0.010
+     - +0.011
+     - +0.011
+   * - full-scale conversion, third of the first wake (us)
+     - 0.753
+     - 0.772
+     - 0.909
+     - 0.932
+     - 0.612
+     - 0.629
+   * - settling_us (us)
+     - 0.392
+     - 0.406
+     - 0.458
+     - 0.471
+     - 0.334
+     - 0.349
+   * - settling_us of ``vtc_ref`` and ``vtc_isrc`` alone, ref_settle (us)
+     - 0.385
+     - 0.399
+     - 0.450
+     - 0.462
+     - 0.327
+     - 0.345
+   * - predicted settling (us)
+     - 0.341
+     - 0.362
+     - 0.403
+     - 0.423
+     - 0.286
+     - 0.309
+   * - prediction short by (%), row startup_prediction 25
+     - 15.0
+     - 12.3
+     - 13.7
+     - 11.3
+     - 16.6
+     - 13.0
+   * - earliest valid START (us)
+     - 0.322
+     - 0.322
+     - 0.356
+     - 0.288
+     - 0.253
+     - 0.253
+   * - Vota, held gate node (mV)
+     - 245.4
+     - 184.2
+     - 281.7
+     - 219.4
+     - 211.8
+     - 151.9
+   * - ramp current (uA)
+     - 0.764
+     - 0.754
+     - 0.693
+     - 0.684
+     - 0.850
+     - 0.839
+   * - VDD current with EN low and every input low (nA), row powerdown 100 at ff 85 C
+     - 0.98
+     - 16.2
+     - 0.23
+     - 3.82
+     - 4.65
+     - 76.3
+
+The three wakes give the same edge within 0.1 ns at every corner, because
+every first conversion lies within 0.03 LSB of its third. Note that the later
+wakes start warmer than the first. After the 0.4 us of sleep PB and SREF are
+back at VDD within 0.4 mV, but the replica node CMP_N still holds 186 mV
+(against 0.8 mV at the operating point with EN low) at ss 0 C. These levels
+come from the ss 0 C deck of the bench with probes added, run once in ngspice
+on commit 4051c13. The first wake covers the cold start.
+
+settling_us of the whole block comes 1.3 to 1.9% after that of the reference
+and the pair alone on the ref_settle bench of the same run, which holds both
+drains at the Vota of a copy of MN1. The two benches share no deck and no
+netlist, so this is the second simulation of the figure. Both read the time
+with the same function of ``pulden.bench.common``, which the stand-in test
+holds to ln(1000) time constants. The prediction, the same for both, is 11 to
+17% short of the whole block.
+
+The earliest valid START comes 0.25 to 0.36 us after EN rise, 0.07 to 0.18 us
+before the current is within 0.1%, because the ramp averages the current
+error. That leaves the datasheet's START at 0.70 us 0.34 to 0.45 us of margin.
+
+The sleep current peaks at ff 85 C with 76.3 nA, 24% inside the stretch row.
+Of it, 15.1 nA flow in ``vtc_ref`` with the pair and 12.9 nA in ``vtc_cmp``
+(their own benches, ref_settle and cmp_delay, in the same run), and the
+remaining 48.3 nA in the core, the replica chain and the logic, which we have
+not split further. The review of change K found 59.7 nA at ff 85 C on its own
+netlist, whose precharge switch was driven by an added inverter. We have not
+traced the difference. At the other corners the block draws 0.23 to 16.2 nA.
+
+The startup bench takes 44 to 56 s a corner and the powerdown bench about 1 s
+on the two-core CI run of commit 4051c13, two runs at a time.
+
 Budgets
 -------
 

@@ -3,9 +3,10 @@ VTC design rules
 
 These rules apply to the control logic, the noise overlay and the startup bench
 of the VTC. They come from findings 10 to 13 and 16 to 18 of the design review.
-The control logic ``vtc_logic`` and the overlay's hold checks are built (notes
-of ``vtc`` and of ``vtc_core``). The noise bench and the startup bench are not
-built yet and must meet them when they are.
+The control logic ``vtc_logic``, the overlay's hold checks and the startup
+bench are built (notes of ``vtc``, sections Control logic and Wake and sleep,
+and of ``vtc_core``). The noise bench is not built yet and must meet them when
+it is.
 
 Control logic
 -------------
@@ -121,13 +122,15 @@ Startup bench
 
 settling_us is the time from EN rise until the ramp current, fed into a held
 node, stays within 0.1% of its final value. The node is held by a bench source
-at that corner's gate-node voltage (Vota), as for the ramp source's ``.noise``, with
-the switches set so that only the ramp current flows into that source. The
-final value comes from an operating point with EN high, so the length of the run
-does not bias the figure. settling_us is the last instant at which the current
-lies outside the band, measured from EN rise. startup_prediction compares it
-with Pulden's predicted reference settling time (divider RC, gate-line slew and
-loop settling to 0.1%).
+at that corner's gate-node voltage (Vota), as for the ramp source's ``.noise``,
+with the switches set so that only the ramp current flows into that source. On
+the whole block the diode switch stays closed from EN low through track, so
+MN1's drain is held at the same Vota as the gate node and the switch carries
+no current. The final value comes from an operating point with EN high, so the
+length of the run does not bias the figure. settling_us is the last instant at
+which the current lies outside the band, measured from EN rise.
+startup_prediction compares it with Pulden's predicted reference settling time
+(divider RC, gate-line slew and loop settling to 0.1%).
 
 The earliest START with a valid first conversion is still searched for, but it
 is printed as a separate figure and is not compared with the prediction. The

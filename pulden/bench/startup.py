@@ -1,4 +1,3 @@
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -136,7 +135,6 @@ def startup_deck():
     finished_fall, cut_fall = timing["falls"]
     cut_begin = timing["cut_begin"]
     stop = stop_time()
-    count = len(CONVERSION_FIELDS)
 
     lines = deck_header("startup: vtc waking from power-down three times, the ramp current settling into a held "
                         "node, and the earliest valid START")
@@ -200,11 +198,11 @@ def startup_deck():
         "* voltage on Cs crosses zero, and out_s is OUT's first rise from the same instant, so",
         "* an edge before the crossing shows in both.",
         *_case_lines(0, first, 0.0, first, None, None),
-        *_conversion_lines(0, first, count),
+        *_conversion_lines(0, first),
         *_case_lines(1, second, finished_fall + CLEAR, second, None, None),
-        *_conversion_lines(1, second, count),
+        *_conversion_lines(1, second),
         *_case_lines(2, third, cut_fall + CLEAR, third, cut_begin + CLEAR, cut_fall),
-        *_conversion_lines(2, third, count),
+        *_conversion_lines(2, third),
         "",
         "* EARLIEST START",
         f"* Bisection over START from {SEARCH_LOW * 1e9:g} to {SEARCH_HIGH * 1e9:g} ns after EN rise, "
@@ -248,7 +246,9 @@ def startup_deck():
         "",
         "* VOTA AND THE FINAL RAMP CURRENT",
         "* Both taken in track with EN high, where SMP clears every latch, so that no latch",
-        "* is left to find its own DC point.",
+        "* is left to find its own DC point. The default relative tolerance of 1e-3 is as",
+        "* wide as the 0.1% band, so the final value and the settling run take 1e-5.",
+        "option reltol=1e-5",
         "alter ven dc = $&supply",
         "alter vsmp dc = $&supply",
         "op",
@@ -268,7 +268,6 @@ def startup_deck():
         "* SETTLING",
         f"* EN rises at {SETTLE_RISE * 1e9:g} ns and SMP with it; START stays low, so the",
         "* track phase keeps Cs off the held gate node.",
-        "option reltol=1e-5",
         *_alter("ven", [(SETTLE_RISE, 0), (SETTLE_RISE + EDGE, "supply")]),
         *_alter("vsmp", [(SETTLE_RISE, 0), (SETTLE_RISE + EDGE, "supply")]),
         *_alter("vstart", [(SETTLE_STOP, 0)]),
@@ -297,7 +296,7 @@ def _case_lines(case, wake, sleep_from, sleep_to, before_from, before_to):
     return lines
 
 
-def _conversion_lines(case, wake, count):
+def _conversion_lines(case, wake):
     lines = []
     for index in range(CONVERSIONS):
         begin = wake + index * CYCLE
