@@ -279,6 +279,16 @@ class PostTest(unittest.TestCase):
         _, failures = self.figures()
         self.assertIn("cut: Cs held", failures[0])
 
+    def test_failed_measure_of_out_at_the_en_fall(self):
+        self.edit("startup.dat", r"^fall_out_v = .*$", "fall_out_v = -1.0")
+        with self.assertRaisesRegex(MeasureError, "not measured"):
+            self.figures()
+
+    def test_failed_measure_of_cs_at_the_en_fall(self):
+        self.edit("startup.dat", r"^cut_held_v = .*$", "cut_held_v = -1.0")
+        with self.assertRaisesRegex(MeasureError, "not measured"):
+            self.figures()
+
     def test_garbled_line(self):
         self.edit("startup.dat", r"^start_s = (\S+)$", r"start_s \1")
         with self.assertRaisesRegex(MeasureError, "line"):

@@ -417,6 +417,9 @@ def read_wake(path):
     (supply, fall_out, cut_held), records = read_records(path, fields, "case", WAKE_HEAD)
     if not supply > 0:
         raise MeasureError(f"{path}: supply_v = {supply!r} is no supply")
+    if fall_out < UNMEASURED or cut_held < UNMEASURED:
+        raise MeasureError(f"{path}: OUT when EN fell after a finished conversion or Cs when the cut ramp "
+                           "stopped was not measured")
     if len(records) != len(CASES):
         raise MeasureError(f"{path} holds {len(records)} cases, {len(CASES)} expected")
 
