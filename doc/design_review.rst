@@ -12,8 +12,8 @@ per-corner noise overlay with its ``noise_hold`` bench, the reference
 ``vtc_ref`` with its ``ref_settle`` bench, the comparator ``vtc_cmp`` with
 its ``cmp_delay`` and ``cmp_noise_hold`` benches, the control logic
 ``vtc_logic``, the whole block ``vtc`` with its transfer, supply, startup
-and powerdown benches, and the replica boost with the precharge of CMP_P (change K, with its
-review at the end). Every other cover is not built yet and stands open in the
+and powerdown benches, and the replica boost with the precharge of CMP_P
+(change K, with its review at the end). Every other cover is not built yet and stands open in the
 pending list of the sign-off. Figures quoted here
 for the reference and the comparator come from ``signoff run signoff/vtc.toml``
 on commit fc90197.
@@ -169,7 +169,7 @@ Findings
        edge with the first power-up, 1.31 to 1.63 us after EN rise (row
        startup). ``tests/test_startup.py`` runs the same deck on a stand-in
        whose ramp stays armed through power-down: the first two wakes pass
-       and the cut one fails the row, with its first valid edge at 3.29 us.
+       and the cut one fails the row, its first valid edge 1.85 us late.
    * - 11\. Edge noise without the comparator's loads
      - The overlay gave the comparator only its input pair, so with 240 uV
        across Cs and 125 uV from the pair the bench reports 271 uV and passes.
@@ -201,9 +201,9 @@ Findings
        held at Vota (rows ref_settle and ref_settle_prediction). The startup
        bench measures settling_us on the extracted ``vtc`` with the gate node
        and MN1's drain held at Vota, and startup_prediction holds it at six
-       corners (commit 4051c13). settling_us of the whole block lies within
-       1.3 to 1.9% of ref_settle's on the cells alone at each corner, and within 1%
-       of ln(1000) time constants on a first-order stand-in
+       corners (commit 4051c13). settling_us of the whole block lies 1.3 to
+       1.9% above ref_settle's on the cells alone at each corner, and within
+       1% of ln(1000) time constants on a first-order stand-in
        (``tests/test_startup.py``).
    * - 13\. The MN1 overlay source had no hold check
      - The plan checked the sampling network and the ramp source against
