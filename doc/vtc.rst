@@ -407,7 +407,7 @@ tracks. The datasheet timing from EN rise is:
    * - START rises
      - 0.70 us
    * - first valid OUT edge, full-scale input
-     - 1.31 to 1.63 us (startup bench), at most 2.0 us (row startup)
+     - 1.31 to 1.63 us (startup bench, ``signoff run`` on commit 4051c13), at most 2.0 us (row startup)
 
 The startup bench wakes the extracted ``vtc`` three times in one transient,
 with VIN at 500 mV throughout. The first wake is from the operating point
