@@ -29,7 +29,11 @@ Ports
      - Description
    * - VDD, VSS
      - supply
-     - 1.2 V and ground, both on Metal5 at the bottom edge
+     - 1.2 V and ground, both on Metal5 at the bottom edge. The rows of the
+       specification are met at 1.2 V only: at 1.08 V the inl row fails
+       at ss 0 C, where the conversion of a 500 mV input falls well short of
+       the line through the lower inputs, and the ramp row fails at ss 85 C,
+       because the ramp current scales with VDD.
    * - VIN
      - analog in
      - 0 to 0.5 V, on Metal4 at the bottom edge
@@ -47,8 +51,10 @@ Ports
      - rises at the first crossing after START
 
 EN, SMP, START and OUT are on Metal5 at the top edge. LEAD and the shared gate
-line PB of the plan are not ports yet. PB and SREF are labelled inside for the
-benches.
+line PB of the plan are not ports yet, so each channel as built has its own
+reference amplifier, whose offset its gain carries, and channels as built miss
+the stretch row gain_mismatch. Sharing one reference among channels is not
+built yet. PB and SREF are labelled inside for the benches.
 
 Control logic
 -------------
@@ -66,8 +72,7 @@ it:
 The ramp phase is ARM and not DONE. CLR holds every latch cleared, so EN low or
 SMP high disarms and clears OUT, and a START edge during sleep or track arms
 nothing. With EN low the phase state is stop, as in the table below, and the
-logic draws leakage only (0.8 nA at tt 27 C on the schematic, from
-``tests/test_logic.py``).
+logic draws leakage only.
 
 .. list-table:: Switch phases (switch closed = X)
    :header-rows: 1

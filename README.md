@@ -40,7 +40,7 @@ The ports of `vtc`:
 
 | Port | Description |
 |---|---|
-| VDD, VSS | 1.2 V supply and ground |
+| VDD, VSS | 1.2 V only, supply and ground |
 | VIN | input, 0 to 0.5 V |
 | EN | high for active, low turns every current off and resets the logic |
 | SMP | high to track, the falling edge takes the sample; high also clears OUT |
@@ -51,7 +51,7 @@ The ports of `vtc_core`:
 
 | Port | Description |
 |---|---|
-| VDD, VSS | 1.2 V supply and ground |
+| VDD, VSS | 1.2 V only, supply and ground |
 | VIN | input, 0 to 0.5 V |
 | SW_SMP, SW_BOT, SW_LS, SW_DIO | sample, bottom-plate, level-shift and diode switches, NMOS, closed when high |
 | SW_RAMP, SW_RAMPB | ramp switch (top plate to MN1's drain), a transmission gate |
