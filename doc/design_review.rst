@@ -288,13 +288,13 @@ Findings
        schematic of commit ff10a64 at six corners).
      - The supply bench on the extracted ``vtc`` at six corners (commit
        233b8ac) starts with EN low, and every one of its 30 logic nodes lies
-       within 0.3 mV of a rail. ``tests/test_logic.py`` finds every logic node outside
-       the band at three corners on the schematic and holds the logic's
-       supply below 10 nA at tt 27 C, and ``tests/test_transfer.py`` shows that a node at 0.21 or
-       0.99 V fails the check. The startup and powerdown benches on the
-       extracted ``vtc`` (commit 4051c13) check the same band at their
-       operating points with EN low at six corners, and every logic node lies
-       within 0.3 mV of a rail.
+       within 0.3 mV of a rail. ``tests/test_logic.py`` finds every logic
+       node outside the band at three corners on the schematic and holds the
+       logic's supply below 10 nA at tt 27 C, and ``tests/test_transfer.py``
+       shows that a node at 0.21 or 0.99 V fails the check. The startup and
+       powerdown benches on the extracted ``vtc`` (commit 4051c13) check the
+       same band at their operating points with EN low at six corners, and
+       every logic node lies within 0.3 mV of a rail.
    * - 19\. A group of four cannot wake within the start-up budget
      - Four pairs on one PB settle to 0.1% in 0.61 to 0.94 us, limited by the
        amplifier's slew, and the first conversion at ss is 1.65 LSB off.

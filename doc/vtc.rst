@@ -32,8 +32,9 @@ Ports
      - 1.2 V and ground, both on Metal5 at the bottom edge. The rows of the
        specification are met at 1.2 V only: at 1.08 V the inl row fails
        at ss 0 C, where the conversion of a 500 mV input falls well short of
-       the line through the lower inputs, and the ramp row fails at ss 85 C,
-       because the ramp current scales with VDD.
+       the line through the lower inputs (Pulden design review, section Review
+       of change K), and the ramp row fails at ss 85 C, because the ramp
+       current scales with VDD.
    * - VIN
      - analog in
      - 0 to 0.5 V, on Metal4 at the bottom edge
